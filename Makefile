@@ -1,16 +1,19 @@
 # bohphaseloop
 
 CONFIG := signoff/phaseloop.toml
-BENCHES := cp_compliance cp_buffer bias_startup vco_noise trim loop_start loop_word
+BENCHES := cp_compliance cp_buffer bias_startup vco_noise pfd_rearm trim loop_start loop_word
 
 .PHONY: all rtl test typ trim check clean
 
 all: rtl
 
-LOGIC_RTL := rtl/phase_counter.sv rtl/phase_channel.sv rtl/phase_control.sv \
-	rtl/feedback_divider.sv rtl/phaseloop_logic.sv
+# The d_cosim top holds the logic without its two kit cells, which the benches
+# simulate as transistors, so phase_control.sv and feedback_divider.sv are not
+# in it. The Icarus tests in tests/rtl build the product modules themselves.
+LOGIC_RTL := rtl/phase_counter.sv rtl/phase_channel.sv rtl/divider_ring.sv \
+	rtl/phaseloop_logic.sv
 
-# logic for d_cosim and the Icarus tests
+# logic for d_cosim
 rtl:
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s phaseloop_logic -o build/rtl/phaseloop_logic.vvp $(LOGIC_RTL)

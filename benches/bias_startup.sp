@@ -87,5 +87,7 @@ print start_fast_us start_slow_us
 print settle_fast_us settle_slow_us settle_us
 print ena_delay_fast_us ena_delay_slow_us ena_follow_ns
 print precharge_error_fast_pct precharge_error_slow_pct
+* CPU time of the analyses
+rusage time
 .endc
 .end

@@ -139,5 +139,7 @@ print unity_gain_mhz
 print worst_level_v
 let dummy_error_mv = worst_error
 print dummy_error_mv
+* CPU time of the analyses
+rusage time
 .endc
 .end

@@ -156,5 +156,7 @@ op
 let floor_pct = 100 * i(vout) / icp_locked
 
 print floor_pct
+* CPU time of the analyses
+rusage time
 .endc
 .end

@@ -39,6 +39,7 @@ def main():
     print(f"kvco_ghz_per_v = {vco['kvco_hz_per_v'] / 1e9:.4f}")
     print(f"vco_fmax_mhz = {vco['f_max_hz'] / 1e6:.2f}")
     print(f"iref_lock_ua = {vco['iref_a'] * 1e6:.3f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -182,5 +182,7 @@ let i_fall_ua = 1e6*i_fall
 echo "period jitter is an estimate from .noise, not a transient noise run"
 print vi_noise_nv i_rise_ua i_fall_ua
 print edge_rise_ps edge_fall_ps jitter_ring_ps jitter_vi_ps period_jitter_ps
+* CPU time of the analyses
+rusage time
 .endc
 .end

@@ -15,10 +15,13 @@ OUTPUT_NS = REFERENCE_NS / 51
 # clk320 stays low until its first edge at clk_start, so the counter's first
 # reference edge moves with clk_start alone while reset and enable keep their
 # times. That is how a bench places the first ref edge against the first fb.
-# rst_n falls at 1 ns, since Icarus resets the idle counter only on an edge.
-# The retime flops after the logic are reset at the operating point. The
-# PFD's flops are latches there, and the operating point once found DN on,
-# which pulled vctrl 100 mV down before the first edge, so .ic sets them.
+# rst_n is low at the operating point, where it holds the divider's last
+# flop (a kit cell in the logic deck) reset. Icarus starts with its inputs at
+# 0 and resets the idle counter only on a falling edge, so rst_n rises for
+# 0.2 ns and falls again at 0.5 ns, and is released at 5 ns. That flop's D is
+# low meanwhile, so a vco_clk edge then would leave fb low. The PFD's flops
+# are latches at the operating point, and it once found DN on, which pulled
+# vctrl 100 mV down before the first edge, so .ic sets them.
 DECK = """* whole loop: {title}
 {header}
 {netlist}
@@ -29,10 +32,8 @@ vsupply vdda 0 {{vdd}}
 vlogic vccd 0 {{vdig}}
 vclk clk_src 0 pulse(0 {{vdig}} {clk_start}n 50p 50p {high_ns}n {count_ns}n)
 rclk clk_src clk320 50
-vrst rst_src 0 pwl(0 {{vdig}} 1n {{vdig}} 1.05n 0 5n 0 5.05n {{vdig}})
+vrst rst_src 0 pwl(0 0 0.3n 0 0.35n {{vdig}} 0.5n {{vdig}} 0.55n 0 5n 0 5.05n {{vdig}})
 rrst rst_src rst_n 1k
-vretime retime_src 0 pwl(0 0 5n 0 5.05n {{vdig}})
-rretime retime_src retime_rst_n 1k
 ven en 0 {{vdig}}
 vlen len_src 0 pwl(0 0 {en_ns}n 0 {en_end}n {{vdig}})
 rlen len_src logic_en 1k
@@ -41,7 +42,7 @@ rload load_src load 1k
 {word}
 {trim}
 xtop vdda 0 vccd 0 ref fb en trim3 trim2 trim1 trim0 vco_clk out phaseloop
-xlogic vccd 0 clk320 rst_n logic_en load word5 word4 word3 word2 word1 word0 vco_clk ref fb retime_rst_n logic
+xlogic vccd 0 clk320 rst_n logic_en load word5 word4 word3 word2 word1 word0 vco_clk ref fb logic
 .ic v(xtop.vctrl)={vctrl:.6f} v(xtop.xfilter.zero)={vctrl:.6f}
 + v(xtop.xpfd.qup)=0 v(xtop.xpfd.qdn)=0 v(xtop.xpfd.xup.qb)={vdd} v(xtop.xpfd.xdn.qb)={vdd}
 {numerics}
@@ -59,7 +60,11 @@ wrdata {wave} {columns}
 
 
 def pwl_bits(names, changes, vdig):
-    """Sources for a bus: changes is a list of (time_ns, value) with the first at 0."""
+    """Sources for a bus: changes is a list of (time_ns, value) with the first at 0.
+
+    Every change puts a breakpoint on every bit, changed or not, so decks
+    that differ only in the values take the same time steps.
+    """
     lines = []
     for bit, name in enumerate(names):
         points = []
@@ -68,7 +73,7 @@ def pwl_bits(names, changes, vdig):
             new = vdig if value >> (len(names) - 1 - bit) & 1 else 0.0
             if level is None:
                 points.append(f"0 {new}")
-            elif new != level:
+            else:
                 points.append(f"{time_ns}n {level} {time_ns + 0.05:.2f}n {new}")
             level = new
         lines.append(f"v{name} {name}_src 0 pwl({' '.join(points)})")

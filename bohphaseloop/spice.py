@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -42,21 +43,53 @@ def at_conditions(header, vdd=None, temp=None):
     return header
 
 
-def run(deck, folder, name):
-    """Runs one deck in batch mode and returns every 'name = number' it printed."""
+def _start(deck, folder, name):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
+    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True)
+    return path, process
+
+
+def _finish(path, process):
+    log, _ = process.communicate()
+    path.with_suffix(".log").write_text(log)
     bad = [line for line in log.splitlines() if FAILURE.search(line)]
-    if result.returncode != 0 or bad:
-        raise SimulationError(f"{path}: ngspice failed: {(bad or ['exit %d' % result.returncode])[0].strip()}")
+    if process.returncode != 0 or bad:
+        raise SimulationError(f"{path}: ngspice failed: {(bad or ['exit %d' % process.returncode])[0].strip()}")
     values = {}
     for line in log.splitlines():
         match = VALUE.match(line)
         if match:
             values[match.group(1)] = float(match.group(2))
     return values
+
+
+def cpu_seconds():
+    """CPU time of every simulation this process has waited for."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return children.ru_utime + children.ru_stime
+
+
+def run(deck, folder, name):
+    """Runs one deck in batch mode and returns every 'name = number' it printed."""
+    return _finish(*_start(deck, folder, name))
+
+
+def run_parallel(decks, folder):
+    """Runs decks (a dict of name to deck) at the same time, one ngspice process each.
+
+    Returns the printed values by name. Every run is waited for before a failure is raised.
+    """
+    started = {name: _start(deck, folder, name) for name, deck in decks.items()}
+    results, failures = {}, []
+    for name, (path, process) in started.items():
+        try:
+            results[name] = _finish(path, process)
+        except SimulationError as problem:
+            failures.append(str(problem))
+    if failures:
+        raise SimulationError("; ".join(failures))
+    return results

@@ -9,10 +9,12 @@ TARGET_HZ = 255e6
 # The ring's simulated frequency depends on the integration. Gear at a 50 ps
 # largest step reads 0.4% low and device bypass makes it follow the step
 # sequence, so the search and the whole loop share trapezoidal integration
-# without bypass, 0.13% below a 5 ps run. ngspice tightens trtol to 1 when
-# XSPICE devices are present, which moved the loop's VCO 0.02% away from the
-# search's and cost a quarter of the run time, so xtrtol keeps it at 7.
-NUMERICS = ".options method=trap xtrtol=7"
+# without bypass. At ngspice's default reltol the ring's period wanders with
+# the step sequence, and in the loop that moved the locked output phase by
+# +-1.6 degrees a reference cycle (trtol 7) or +-0.3 (trtol 1). reltol 1e-4
+# holds it to about 0.1 degree. xtrtol keeps trtol at 7 in decks with XSPICE
+# devices too, where ngspice would tighten it to 1 at 1.6 times the cost.
+NUMERICS = ".options method=trap xtrtol=7 reltol=1e-4"
 MAX_STEP = "50p"
 CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 

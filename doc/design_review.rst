@@ -5,8 +5,10 @@ The plan was reviewed before design work by readers who had only the
 specification and the plan. They worked concrete cases through it by hand and
 with behavioural arithmetic, and reported the faults below, each with its
 failing case. The plan was fixed for every one of them. A second reading of the
-fixed plan found the cases S1 to S3. "Pending" means the part that covers the
-case is not built yet and the case stands in ``signoff/pending``.
+fixed plan found the cases S1 to S3. The first cut of the circuit was then read
+and run from a clean clone, and the changed plan read again, which gave the
+cases C1 to C10. "Pending" means the part that covers the case is not built
+yet and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -133,3 +135,75 @@ case is not built yet and the case stands in ``signoff/pending``.
        does.
      - bias_startup prints the power-on delay. Model lock run from power-up
        (pending).
+   * - C1
+     - serious
+     - loop_word took over 45 minutes of one core and timed out in CI, so
+       analog_power had no value.
+     - The word 0 phase comes from a second run of the same deck held at
+       word 0, run at the same time on another core, so the change comes one
+       reference cycle after an aligned start. Every bench prints its CPU
+       time.
+     - Every bench prints its CPU time in CI, loop_word its wall time too.
+   * - C2
+     - serious
+     - With no word change the locked output phase wandered +-1.6 degrees per
+       reference cycle at trtol 7 and a 50 ps step, the size of the
+       1.71 degree word_step figure.
+     - Whole-loop numerics at reltol 1e-4 (trap, 50 ps largest step), shared
+       by the tuning search. Phases are means over four reference cycles,
+       taken against the held run.
+     - loop_word prints locked_spread_deg from the held run; one run at a
+       25 ps largest step outside CI, recorded in the design notes.
+   * - C3
+     - serious
+     - A bench-only flop retimed ref on the falling clk320 edge and merged
+       the two edges of word 13 to 0.
+     - ref is clk320 through the kit's clock gate sky130_fd_sc_hd__dlclkp_1,
+       enabled by a registered compare one count ahead, and fb comes from
+       the divider's last kit flop. The whole-loop decks simulate both cells
+       as transistors.
+     - pfd_rearm at every corner (rows pfd_rearm_edges, pfd_rearm_delay_ns);
+       the Icarus test of phase_control with the kit's cell models, word 13
+       to 0 included.
+   * - C4
+     - serious
+     - ena is released at 1.0 to 1.3 V of vdda on the 100 us ramp.
+     - Release between about 1.1 and 1.5 V at every corner and crossing.
+     - Pending.
+   * - C5
+     - serious
+     - trim reads currents through instance probes and the whole-loop decks
+       set .ic on inner PFD nodes by hierarchical name, which an extracted
+       core renames.
+     - Currents through sources at the pump's terminals; inner nets named so
+       that they resolve on the extracted core.
+     - Pending.
+   * - C6
+     - serious
+     - The trimmed offset drifts 13.7 ps from 27 C and 1.8 V to ss_cold, and
+       the UP mirror is in triode at -40 C and 1.62 V.
+     - Every mirror and cascode saturated with margin at every corner;
+       trimmed offset within 10 ps on the schematic.
+     - Pending.
+   * - C7
+     - minor
+     - The ring's stage current sources carry drain areas that no folding
+       gives.
+     - Junction areas from the real folding of every MOS.
+     - Pending.
+   * - C8
+     - minor
+     - The wires between pfd and charge_pump lie in neither cell's
+       extraction.
+     - The top level keeps their estimated loads until it is drawn.
+     - Pending, with the drawn core.
+   * - C9
+     - minor
+     - A mirror of 1% units roughly doubles the whole loop's cost per step.
+     - Mirror units sized with the run time in view.
+     - Pending, with the drawn core.
+   * - C10
+     - minor
+     - Scratch files sat at the project's root.
+     - Removed; run output stays under build/.
+     - None needed.

@@ -1,11 +1,10 @@
 `timescale 1ns/1ps
 
-// Divides vco_clk by 51 and gives one retimed rising edge of fb per 51 cycles.
-// The count is a 26-stage Johnson ring with the NOR of its last two stages fed
-// back, which steps through 2 x 26 - 1 = 51 states. A ring is used because
-// every path is then at most one gate long at the VCO's highest frequency.
-// While en (synchronised to vco_clk) is low the ring is cleared and fb is low,
-// and the first fb edge comes on the 29th vco_clk edge after en rises.
+// Divides vco_clk by 51 and gives one rising edge of fb per 51 cycles, straight
+// from the kit flop that ends the divider, so every fb edge is a vco_clk edge
+// through one cell. While en (synchronised to vco_clk) is low fb is low, and
+// the first fb edge comes on the 29th vco_clk edge after en rises: two
+// synchroniser flops, 26 ring stages and this flop.
 module feedback_divider (
     input  logic vco_clk,
     input  logic rst_n,
@@ -13,37 +12,20 @@ module feedback_divider (
     output logic fb
 );
 
-    localparam int Stages = 26;
-    localparam int Groups = 4;
-    localparam int GroupSize = (Stages + Groups - 1) / Groups;
+    logic fb_d;
 
-    logic              en_meta;
-    logic [Groups-1:0] run;
-    logic [Stages-1:0] ring;
+    divider_ring ring (
+        .vco_clk(vco_clk),
+        .rst_n  (rst_n),
+        .en     (en),
+        .fb_d   (fb_d)
+    );
 
-    // The synchronised enable runs down a short delay line, and each group of
-    // ring stages takes its own tap, so that no net drives more than eight
-    // loads. A group starts or stops one cycle after the group before it,
-    // long before the first one injected reaches it.
-    always_ff @(posedge vco_clk or negedge rst_n)
-        if (!rst_n) begin
-            en_meta <= 1'b0;
-            run     <= '0;
-            fb      <= 1'b0;
-        end else begin
-            en_meta <= en;
-            run     <= {run[Groups-2:0], en_meta};
-            fb      <= run[Groups-1] && ring[Stages-1];
-        end
-
-    // The ring has no reset of its own, since run is low for at least two
-    // vco_clk edges after reset and clears it. Flops without reset are the
-    // faster ones at this rate.
-    always_ff @(posedge vco_clk)
-        for (int i = 0; i < Stages; i++)
-            if (i == 0)
-                ring[i] <= run[0] && !(ring[Stages-1] || ring[Stages-2]);
-            else
-                ring[i] <= run[i / GroupSize] && ring[i-1];
+    sky130_fd_sc_hd__dfrtp_1 fb_flop (
+        .CLK    (vco_clk),
+        .D      (fb_d),
+        .RESET_B(rst_n),
+        .Q      (fb)
+    );
 
 endmodule

@@ -25,3 +25,10 @@ def test_bus_sources_put_the_most_significant_bit_first():
 def test_output_grid_is_51_cycles_a_reference_period():
     assert loop.REFERENCE_NS == pytest.approx(200.0)
     assert 51 * loop.OUTPUT_NS == pytest.approx(200.0)
+
+
+def test_bus_sources_keep_their_breakpoints_when_a_bit_holds():
+    changed = loop.pwl_bits(["word0"], [(0, 0), (100, 1)], 1.8)
+    held = loop.pwl_bits(["word0"], [(0, 0), (100, 0)], 1.8)
+    assert changed.splitlines()[0] == "vword0 word0_src 0 pwl(0 0.0 100n 0.0 100.05n 1.8)"
+    assert held.splitlines()[0] == "vword0 word0_src 0 pwl(0 0.0 100n 0.0 100.05n 0.0)"

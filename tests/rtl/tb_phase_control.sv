@@ -42,6 +42,7 @@ module tb_phase_control;
     int      rises = 0;
     int      edge_count[Cycles];
     int      edge_position[Cycles];
+    realtime edge_time[Cycles];
     realtime last_ref_rise = 0;
 
     always @(posedge clk320)
@@ -59,8 +60,10 @@ module tb_phase_control;
         if (index - k > 1e-6 || k - index > 1e-6)
             fail($sformatf("ref rose off a clock edge (index %f)", index));
         else if (k / 64 < Cycles) begin
-            if (edge_count[k / 64] == 0)
+            if (edge_count[k / 64] == 0) begin
                 edge_position[k / 64] = k % 64;
+                edge_time[k / 64] = $realtime;
+            end
             edge_count[k / 64]++;
         end
         last_ref_rise = $realtime;
@@ -149,6 +152,33 @@ module tb_phase_control;
         at_count(cycle + 1, 0);
         check_exact(1, cycle, "word pairs");
         $display("word pairs: %0d transitions over %0d cycles", sequence_words.size() - 1, cycle);
+
+        // Word 13 to 0 (L_in 63 then 0) on its own: the enable is high for
+        // two counts in a row, and the gate must pass both clock edges, one
+        // at count 63 of the last word 13 frame and one at count 0 of the
+        // first word 0 frame, one count apart.
+        cycle += 2;
+        strobe(cycle, 20, 13);
+        strobe(cycle + 1, 20, 0);
+        at_count(cycle + 4, 0);
+        checks++;
+        if (edge_count[cycle + 1] != 1 || edge_position[cycle + 1] != 63)
+            fail($sformatf("word 13 to 0: last word 13 frame has %0d edges, the first at count %0d",
+                           edge_count[cycle + 1], edge_position[cycle + 1]));
+        checks++;
+        if (edge_count[cycle + 2] != 1 || edge_position[cycle + 2] != 0)
+            fail($sformatf("word 13 to 0: first word 0 frame has %0d edges, the first at count %0d",
+                           edge_count[cycle + 2], edge_position[cycle + 2]));
+        checks++;
+        if (edge_time[cycle + 2] - edge_time[cycle + 1] > Period + 1e-6
+                || edge_time[cycle + 2] - edge_time[cycle + 1] < Period - 1e-6)
+            fail($sformatf("word 13 to 0: edges %f ns apart", edge_time[cycle + 2] - edge_time[cycle + 1]));
+        checks++;
+        if (edge_count[cycle + 3] != 1 || edge_position[cycle + 3] != 0)
+            fail($sformatf("word 13 to 0: second word 0 frame has %0d edges", edge_count[cycle + 3]));
+        $display("word 13 to 0: edges at count %0d and %0d, %f ns apart", edge_position[cycle + 1],
+                 edge_position[cycle + 2], edge_time[cycle + 2] - edge_time[cycle + 1]);
+        cycle += 4;
 
         // A strobe at any count and clock phase takes effect at one wrap.
         // Each cycle holds either the old or the new position, never both

@@ -22,8 +22,8 @@ One count of reference delay moves the output by 51/64 of a cycle, so the output
 | charge_pump | circuits/charge_pump.spice | cascoded current-steering pump, unity-gain buffer on the dummy branch, 4-bit DN trim DAC (92% to 107% in 1% steps) |
 | loop_filter | circuits/loop_filter.spice | 17.6 kOhm and 49 pF in series, 2.7 pF across, switched precharge divider to 0.45 vdda |
 | phaseloop | circuits/phaseloop.spice | analog top level, not a listed cell |
-| phase_control | rtl/phase_control.sv, phase_counter.sv, phase_channel.sv | shared 6-bit counter, word register loaded at wrap, L_in = 59 L_out mod 64, comparator, half-count reference pulse |
-| feedback_divider | rtl/feedback_divider.sv | divide by 51, retimed fb, held while en is low |
+| phase_control | rtl/phase_control.sv, phase_counter.sv, phase_channel.sv | shared 6-bit counter, word register loaded at wrap, L_in = 59 L_out mod 64, compare registered one count ahead, ref = clk320 through the kit's clock gate sky130_fd_sc_hd__dlclkp_1 |
+| feedback_divider | rtl/feedback_divider.sv, divider_ring.sv | divide by 51 in a Johnson ring, fb from the kit flop sky130_fd_sc_hd__dfrtp_1 that ends it, held while en is low |
 
 ## Ports of the analog top level
 

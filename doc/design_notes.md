@@ -13,6 +13,11 @@ Each design failure met while building the macro, with its cause and fix.
 - The multiply by 59 straight from the word pins into a register had -0.85 ns of slack at 320 MHz. The word is now captured first and multiplied in its own cycle.
 - `$isunknown` in Icarus 13 reported unknowns on a concatenation of known nets. The reset test compares the XOR of the outputs against x with `===`.
 - The bridges switch at the first accepted analog time point past their threshold, without interpolation, so an edge into the logic can be late by one time step. The whole-loop benches limit the step to 10 ps, which puts fb within a few picoseconds.
+- For word 13 to 0 the bench-only retime flop for ref, sampling on the falling clk320 edge, merged the two edges one count apart into one pulse, and the product's own last stage was never simulated. ref is now clk320 through the kit's clock gate sky130_fd_sc_hd__dlclkp_1, enabled by a registered compare one count ahead (L_in - 2, with the new target taken two counts before the wrap), fb comes straight from a kit sky130_fd_sc_hd__dfrtp_1, and the decks simulate both cells as transistors behind the d_cosim top.
+- With rst_n held low from the start, Icarus never reset the idle counter, since d_cosim sets its inputs to 0 before any always block waits, and no ref edge came. rst_n is now low at the operating point, which holds the divider's kit flop reset, and rises for 0.2 ns before it falls again, so Icarus sees a falling edge.
+- An op before the tran in the same ngspice run left the tran without its logic ("This VVP simulation has already run"). A deck with d_cosim runs one analysis and reads the operating point from the tran's first point.
+- With the kit's functional flop model at UNIT_DELAY #1, fb was still unknown 1 ns into a reset in tb_reset. The Icarus tests define it as #0.1.
+- In pfd_rearm's control section `>` was read as output redirection and wrote files named after its right-hand side. Comparisons there use gt and lt.
 
 ## Bias, VCO and loop filter
 
