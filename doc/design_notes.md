@@ -55,7 +55,7 @@ Each design failure met while building the macro, with its cause and fix.
 - With gear integration the ring's frequency read 0.4% low at a 50 ps step, and device bypass made it follow the step sequence, so the VCO in the loop ran 0.3% away from the VCO in the tuning search. The first loop_word run (62.7 degrees of step error) and the first loop_start run (1.29 ns) came from that. The search and the loop now share the same integration, within 0.02%.
 - The divider's enable could land within a time step of a vco_clk edge and be taken one cycle early or late from run to run, which moved the first fb edge by 3.9 ns between the probe and the start. The enable is now placed between two vco_clk edges measured in the probe.
 - Started from the searched vctrl, the VCO was 0.04% off in the loop, which drifts 80 ps a reference cycle, and the word 0 phase was taken before the loop had pulled it in (6.9 degrees of step error). loop_word now corrects vctrl from the VCO's frequency measured in the probe before the first edge.
-- The bridges into the logic switch at the first time point after their threshold, so the ref and fb edges were up to a time step late, and in lock that lateness settled to a different value before and after the word change (3.3 degrees of step error). A kit flop on each logic output, clocked by the analog clock, now retimes ref and fb in transistors.
-- The PFD's flops are latches at the operating point, and in one ff_hot start the operating point found DN on, which pulled vctrl 100 mV down before the first edge and stopped fb. The whole-loop decks now set both flops off with .ic, and the retime flops have a reset of their own that is low at the operating point.
-- The retime flop for ref first sampled on the rising clk320 edge and never saw the half-count pulse. It now samples on the falling edge.
-- word_step is still unmet at 1.71 degrees. At the word change the word 0 phase is still moving about 0.3 degrees per 100 ns after the aligned start, and the locked phase wanders about 2 degrees peak to peak with a 1.6 us period. Both are open.
+- The bridges into the logic switch at the first time point after their threshold, so the ref and fb edges were up to a time step late, and in lock that lateness settled to a different value before and after the word change (3.3 degrees of step error). A kit flop on each logic output, clocked by the analog clock, then retimed ref and fb in transistors. That flop existed only in the bench, and the product's own clock gate and last flop have since taken its place (see Logic).
+- The PFD's flops are latches at the operating point, and in one ff_hot start the operating point found DN on, which pulled vctrl 100 mV down before the first edge and stopped fb. The whole-loop decks now set both flops off with .ic, and rst_n, which also clears the divider's last flop, is low at the operating point.
+- word_step missed at 1.71 degrees in the first cut, and the figure measured the integration. The ring's period followed the step sequence, and at trtol 7 and a 50 ps largest step the locked output phase moved by about +-1.6 degrees from one reference cycle to the next. We ran the loop_start deck at tt for 3.2 us with only the options changed and fitted a cubic to the output phase of each reference cycle from the fifth on. The residue was 2.6 degrees peak to peak at trtol 7, 0.79 at trtol 1 and 0.32 at reltol 1e-4, for 1.0, 1.6 and 1.8 times the CPU time (189 s at trtol 7). The tuning search and the loop now run at reltol 1e-4 with trtol 7 and a 25 ps largest step. In loop_word at tt the 25 ps step cost 7% more CPU time than 50 ps and brought the spread of the locked phase over ten reference cycles from 0.28 to 0.18 degrees. KLU saved 7% of the time and left the figures alike, and it is not used.
+- After an aligned start the word 0 phase still settled by about 1.2 degrees over the first 2 us, since the probes set the VCO in the loop only to within 40 ppm before the first edge. loop_word now runs a second copy of its deck held at word 0 on another core and takes the step against it over the same four reference cycles. The word bits of both decks keep the same breakpoints, so both take the same time steps up to the change (0.001 degree apart one cycle before it).
