@@ -149,11 +149,11 @@ yet and the case stands in ``signoff/pending``.
      - With no word change the locked output phase wandered +-1.6 degrees per
        reference cycle at trtol 7 and a 50 ps step, the size of the
        1.71 degree word_step figure.
-     - Whole-loop numerics at reltol 1e-4 (trap, 50 ps largest step), shared
+     - Whole-loop numerics at reltol 1e-4 (trap, 25 ps largest step), shared
        by the tuning search. Phases are means over four reference cycles,
        taken against the held run.
      - loop_word prints locked_spread_deg from the held run; one run at a
-       25 ps largest step outside CI, recorded in the design notes.
+       12.5 ps largest step outside CI, recorded in the design notes.
    * - C3
      - serious
      - A bench-only flop retimed ref on the falling clk320 edge and merged

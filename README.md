@@ -39,25 +39,34 @@ One count of reference delay moves the output by 51/64 of a cycle, so the output
 
 ## Results
 
-Every figure below comes from `signoff run signoff/phaseloop.toml` in `make check` on this revision, on schematic netlists with estimated wire loads (no layout is drawn yet). Mismatch rows are 20 fixed-seed samples at tt. Rows that the loop model carries have no figure yet, and `signoff/pending` lists them with the other open parts.
+Every figure below comes from `signoff run signoff/phaseloop.toml` in `make check` (run by `.ci/run` in a clean clone) on this revision, on schematic netlists with estimated wire loads. No layout is drawn yet. Mismatch rows are 20 fixed-seed samples at tt. Rows that the loop model carries have no figure yet, and `signoff/pending` lists them with the other open parts.
 
 | Row | Specification | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| spo_trimmed (ps) | within 20 | 3.4 | 16.3 | -3.8 |
-| spo_trimmed_mismatch (ps, 20 samples) | within 20 | -3.6 to 3.2 | | |
-| spo_untrimmed (ps) | printed | 8.1 | 29.6 | 1.9 |
+| spo_trimmed (ps) | within 20 | 1.7 | 16.9 | -5.5 |
+| spo_trimmed_mismatch (ps, 20 samples) | within 20 | -3.9 to 2.6 | | |
+| spo_untrimmed (ps) | printed | 9.1 | 22.9 | 1.5 |
 | pump_match (%) | at most 2 | 0.06 | 0.15 | 0.05 |
 | pump_floor (%) | at least 5 | 11.6 | 7.9 | 13.6 |
 | six_cycle_error (ns) | at most 1 | 0.23 | 0.26 | 0.12 |
-| word_step (deg) | at most 1.5 | 1.71, unmet | | |
+| word_step (deg) | at most 1.5 | 0.044 | | |
 | analog_power (mW) | at most 1.5 | 0.31 | | |
 | pump_buffer_stability (deg) | at least 60 | 92 | 90 | 95 |
 | bias_start (us) | at most 5 | 0.10 | 0.10 | 0.00 |
 | period_jitter (ps, estimate from .noise) | at most 3, stretch | 7.8, unmet | 6.4, unmet | 8.7, unmet |
-| vco_fmax (MHz, project row) | at most 650 | 555 | 429 | 597 |
-| locked_vctrl (V, project row) | 0.65 to 1.0 | 0.775 | 0.899 | 0.721 |
+| vco_fmax (MHz, project row) | at most 650 | 557 | 429 | 600 |
+| locked_vctrl (V, project row) | 0.65 to 1.0 | 0.775 | 0.899 | 0.720 |
+| pfd_rearm_edges (project row) | exactly 2 | 2 | 2 | 2 |
+| pfd_rearm_delay_ns (ns, project row) | at most 1.5 | 0.28 | 0.43 | 0.21 |
 
-The loop_start bench also prints Kvco at lock (1.10, 0.83 and 1.32 GHz/V at tt, ss_cold and ff_hot in the same run). The word_step miss is open: at the word change the word 0 phase of the transistor run is still settling after its aligned start, and the locked phase wanders by about 2 degrees with a 1.6 us period.
+The loop_start bench also prints Kvco at lock (1.11, 0.83 and 1.32 GHz/V at tt, ss_cold and ff_hot in the same run). loop_word takes the output phase over four reference cycles centred 8 us after the word change, against a second run of the same deck held at word 0 on another core. Held at word 0, the locked output phase of each reference cycle spread by 0.18 degrees over the last ten cycles. loop_word took 13.5 minutes on two cores (24.8 minutes of CPU), and the whole `.ci/run` took 17 minutes on 8 cores, with one other two-core simulation running beside it.
+
+These runs do not cover:
+- a drawn or extracted core (spo_trimmed, spo_trimmed_mismatch and pump_match are specified on it);
+- the loop model, so phase_margin, lock_time, word_error and model_agreement have no figure;
+- the crossings (ss at 1.62 V and -40 C, ff at 1.62 V and 85 C, R and C against the transistors, sf and fs);
+- mismatch anywhere but the trim at tt, and the word step anywhere but tt;
+- noise in the time domain, since ngspice's devices are silent in transient.
 
 ## Running it
 

@@ -51,11 +51,23 @@ Each design failure met while building the macro, with its cause and fix.
 
 ## Whole-loop benches
 
-- At 10 ps largest step the whole loop ran 0.3 s per simulated ns, so loop_word would have taken 50 minutes. The benches now run at a 50 ps largest step with trapezoidal integration, and ngspice's xtrtol keeps trtol at 7 where XSPICE devices would tighten it to 1 (a quarter of the run time).
+- At 10 ps largest step the whole loop ran 0.3 s per simulated ns, so loop_word would have taken 50 minutes. The benches then ran at a 50 ps largest step with trapezoidal integration, and ngspice's xtrtol kept trtol at 7 where XSPICE devices would tighten it to 1 (a quarter of the run time). The step and reltol changed again for word_step, below.
 - With gear integration the ring's frequency read 0.4% low at a 50 ps step, and device bypass made it follow the step sequence, so the VCO in the loop ran 0.3% away from the VCO in the tuning search. The first loop_word run (62.7 degrees of step error) and the first loop_start run (1.29 ns) came from that. The search and the loop now share the same integration, within 0.02%.
 - The divider's enable could land within a time step of a vco_clk edge and be taken one cycle early or late from run to run, which moved the first fb edge by 3.9 ns between the probe and the start. The enable is now placed between two vco_clk edges measured in the probe.
 - Started from the searched vctrl, the VCO was 0.04% off in the loop, which drifts 80 ps a reference cycle, and the word 0 phase was taken before the loop had pulled it in (6.9 degrees of step error). loop_word now corrects vctrl from the VCO's frequency measured in the probe before the first edge.
 - The bridges into the logic switch at the first time point after their threshold, so the ref and fb edges were up to a time step late, and in lock that lateness settled to a different value before and after the word change (3.3 degrees of step error). A kit flop on each logic output, clocked by the analog clock, then retimed ref and fb in transistors. That flop existed only in the bench, and the product's own clock gate and last flop have since taken its place (see Logic).
 - The PFD's flops are latches at the operating point, and in one ff_hot start the operating point found DN on, which pulled vctrl 100 mV down before the first edge and stopped fb. The whole-loop decks now set both flops off with .ic, and rst_n, which also clears the divider's last flop, is low at the operating point.
-- word_step missed at 1.71 degrees in the first cut, and the figure measured the integration. The ring's period followed the step sequence, and at trtol 7 and a 50 ps largest step the locked output phase moved by about +-1.6 degrees from one reference cycle to the next. We ran the loop_start deck at tt for 3.2 us with only the options changed and fitted a cubic to the output phase of each reference cycle from the fifth on. The residue was 2.6 degrees peak to peak at trtol 7, 0.79 at trtol 1 and 0.32 at reltol 1e-4, for 1.0, 1.6 and 1.8 times the CPU time (189 s at trtol 7). The tuning search and the loop now run at reltol 1e-4 with trtol 7 and a 25 ps largest step. In loop_word at tt the 25 ps step cost 7% more CPU time than 50 ps and brought the spread of the locked phase over ten reference cycles from 0.28 to 0.18 degrees. KLU saved 7% of the time and left the figures alike, and it is not used.
+- word_step missed at 1.71 degrees in the first cut, and the figure measured the integration. The ring's period followed the step sequence, and at trtol 7 and a 50 ps largest step the locked output phase moved by about +-1.6 degrees from one reference cycle to the next. We ran the loop_start deck at tt for 3.2 us with only the options changed and fitted a cubic to the output phase of each reference cycle from the fifth on. The residue was 2.6 degrees peak to peak at trtol 7, 0.79 at trtol 1 and 0.32 at reltol 1e-4, for 1.0, 1.6 and 1.8 times the CPU time (189 s at trtol 7). The tuning search and the loop now run at reltol 1e-4 with trtol 7 and a 25 ps largest step. In loop_word at tt the 25 ps step cost about the same CPU time as 50 ps and brought the spread of the locked phase over ten reference cycles from 0.28 to 0.18 degrees (see the convergence table below). KLU saved 7% of the time and left the figures alike, and it is not used.
 - After an aligned start the word 0 phase still settled by about 1.2 degrees over the first 2 us, since the probes set the VCO in the loop only to within 40 ppm before the first edge. loop_word now runs a second copy of its deck held at word 0 on another core and takes the step against it over the same four reference cycles. The word bits of both decks keep the same breakpoints, so both take the same time steps up to the change (0.001 degree apart one cycle before it).
+
+## Convergence of the whole-loop figures
+
+loop_word at tt was run at the 25 ps largest step of the benches and once more, outside CI, at 12.5 ps (MAX_STEP in bohphaseloop/tune.py, `signoff sim signoff/phaseloop.toml loop_word --corner tt`). The 50 ps row is the `make check` run of the revision before the step was halved.
+
+| Largest step | step_error_deg | locked_spread_deg | analog_mw | CPU time (s) | Wall time (s) | Time points, held run |
+|---|---|---|---|---|---|---|
+| 50 ps | 0.070 | 0.285 | 0.3052 | 1535 | 848 | 336,000 |
+| 25 ps (CI) | 0.044 | 0.180 | 0.3050 | 1489 | 813 | 451,000 |
+| 12.5 ps | 0.0003 | 0.005 | 0.3048 | 2072 | 1151 | 757,000 |
+
+Halving the step moved step_error_deg by 0.044 degrees. At 12.5 ps the largest step sets about 94% of the steps, so the time grid, and with it the integration error, repeats almost exactly from one reference cycle to the next, and the spread of the locked phase nearly vanishes. Every run here shared the machine with other simulations, so CPU and wall times vary by about 10% from run to run.
