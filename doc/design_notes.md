@@ -71,3 +71,19 @@ loop_word at tt was run at the 25 ps largest step of the benches and once more, 
 | 12.5 ps | 0.0003 | 0.005 | 0.3048 | 2072 | 1151 | 757,000 |
 
 Halving the step moved step_error_deg by 0.044 degrees. At 12.5 ps the largest step sets about 94% of the steps, so the time grid, and with it the integration error, repeats almost exactly from one reference cycle to the next, and the spread of the locked phase nearly vanishes. Every run here shared the machine with other simulations, so CPU and wall times vary by about 10% from run to run.
+
+## Run times in CI
+
+Times of the clean-clone `.ci/run` of the revision that set the 25 ps step (17 minutes in all on 8 cores, with one two-core simulation beside it). CPU times are those that each bench prints. Wall times are from the run folder's files.
+
+| Bench | Corner | CPU time (s) | Wall time (s) | minutes |
+|---|---|---|---|---|
+| loop_word | tt | 1489 | 813 | 35 |
+| loop_start | tt, ss_cold, ff_hot | 203, 156, 206 | 223, 177, 227 | 30 (default) |
+| trim, one sample | tt, ss_cold, ff_hot | 46, 71, 82 | 53, 82, 94 | 20 |
+| pfd_rearm | tt, ss_cold, ff_hot | 62, 54, 63 | | deck |
+| cp_compliance | tt, ss_cold, ff_hot | 32, 32, 36 | | deck |
+| vco_noise | tt, ss_cold, ff_hot | 23, 18, 26 | | deck |
+| cp_buffer, bias_startup | each corner | 5 at most | | deck |
+
+signoff started loop_word about 3 minutes into its run, so loop_word ended the critical path.
