@@ -3,7 +3,7 @@
 CONFIG := signoff/phaseloop.toml
 BENCHES := cp_compliance cp_buffer bias_startup vco_noise pfd_rearm trim loop_start loop_word
 
-.PHONY: all rtl test typ trim check clean
+.PHONY: all rtl test typ trim corners check clean
 
 all: rtl
 
@@ -28,6 +28,12 @@ typ: rtl
 
 trim:
 	signoff sim $(CONFIG) trim --corner tt
+
+# the whole sign-off run, then the crossings and the runs too long for CI, into doc/corners.md
+corners: rtl
+	@mkdir -p build
+	signoff run $(CONFIG) | tee build/signoff.log
+	python3 scripts/corners.py
 
 check: rtl test
 	signoff run $(CONFIG) | tee build/signoff.log

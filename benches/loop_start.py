@@ -1,5 +1,6 @@
 """loop_start: VCO tuning search, then the whole loop from that vctrl with fb 2 ns late."""
 
+import os
 import sys
 
 from bohphaseloop import loop, spice, tune
@@ -12,7 +13,9 @@ def main():
     corner = spice.corner()
     folder = corner["folder"]
     vco = tune.locked_vctrl(corner["header"], corner["netlist"], folder / "tune", corner["vdd"])
-    vctrl = vco["vctrl"]
+    # make corners starts the loop 1 mV off the tuned vctrl (--at start_offset_mv=1)
+    offset_mv = float(os.environ.get("SIGNOFF_START_OFFSET_MV", "0"))
+    vctrl = vco["vctrl"] + offset_mv / 1000
     loop.link_logic(folder)
     en_ns, clk_start, first_fb, _ = loop.place_start(corner, folder, vctrl, START_NS)
 
@@ -34,7 +37,7 @@ def main():
     for cycle, error in enumerate(errors[1:CYCLES + 1], 1):
         print(f"cycle{cycle}_error_ns = {error:.4f}")
     print(f"pfd_error_ns = {abs(errors[CYCLES]):.4f}")
-    print(f"locked_vctrl_v = {vctrl:.5f}")
+    print(f"locked_vctrl_v = {vco['vctrl']:.5f}")
     print(f"locked_f_mhz = {vco['f_hz'] / 1e6:.4f}")
     print(f"kvco_ghz_per_v = {vco['kvco_hz_per_v'] / 1e9:.4f}")
     print(f"vco_fmax_mhz = {vco['f_max_hz'] / 1e6:.2f}")

@@ -21,7 +21,9 @@ OUTPUT_NS = REFERENCE_NS / 51
 # 0.2 ns and falls again at 0.5 ns, and is released at 5 ns. That flop's D is
 # low meanwhile, so a vco_clk edge then would leave fb low. The PFD's flops
 # are latches at the operating point, and it once found DN on, which pulled
-# vctrl 100 mV down before the first edge, so .ic sets them.
+# vctrl 100 mV down before the first edge, so .ic clears qup and qdn. Their
+# complements inside the flops are left free, because those nets are renamed
+# once the core is extracted (xup.qb becomes xup_qb).
 DECK = """* whole loop: {title}
 {header}
 {netlist}
@@ -44,7 +46,7 @@ rload load_src load 1k
 xtop vdda 0 vccd 0 ref fb en trim3 trim2 trim1 trim0 vco_clk out phaseloop
 xlogic vccd 0 clk320 rst_n logic_en load word5 word4 word3 word2 word1 word0 vco_clk ref fb logic
 .ic v(xtop.vctrl)={vctrl:.6f} v(xtop.xfilter.zero)={vctrl:.6f}
-+ v(xtop.xpfd.qup)=0 v(xtop.xpfd.qdn)=0 v(xtop.xpfd.xup.qb)={vdd} v(xtop.xpfd.xdn.qb)={vdd}
++ v(xtop.xpfd.qup)=0 v(xtop.xpfd.qdn)=0
 {numerics}
 .control
 save {saves}

@@ -1,0 +1,107 @@
+"""Writes doc/corners.md from the sign-off run, the crossings and the runs recorded once."""
+
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CROSSINGS = ["ss_1v62_m40", "ff_1v62_85", "ss_low_rc", "ff_high_rc", "sf", "fs"]
+
+# each block's shortest bench
+BLOCK_BENCHES = [("bias, loop_filter", "bias_startup"), ("vco", "vco_noise"), ("pfd", "pfd_rearm"),
+                 ("charge_pump", "cp_compliance"), ("charge_pump", "cp_buffer")]
+
+# (what, bench, corner, extra arguments, figures to show)
+RECORDED = [
+    ("trim over 20 mismatch samples", "trim", "ss_cold", ["--samples", "20"], ["spo_after_ps", "spo_before_ps"]),
+    ("trim over 20 mismatch samples", "trim", "ff_hot", ["--samples", "20"], ["spo_after_ps", "spo_before_ps"]),
+    ("184 ns long-way step, word 0 to 1", "loop_word", "ss_cold", [], ["step_error_deg", "locked_spread_deg"]),
+    ("184 ns long-way step, word 0 to 1", "loop_word", "ff_hot", [], ["step_error_deg", "locked_spread_deg"]),
+    ("start vctrl 1 mV off the tuned value", "loop_start", "tt", ["--at", "start_offset_mv=1,-1"],
+     ["start_offset_mv", "pfd_error_ns", "start_error_ns"]),
+]
+
+ROW = re.compile(r"^row (\S+), (.*)$")
+FIGURES = re.compile(r"^(\S+) (\S+)(?: (\S+=\S+))?: (.*=.*)$")
+
+
+def simulate(config, bench, corner, extra=()):
+    """One signoff sim; returns its verdict lines, figure lines, log and CPU minutes."""
+    command = ["signoff", "sim", f"signoff/{config}.toml", bench, "--corner", corner, *extra]
+    started = time.monotonic()
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    rows = [ROW.match(line).groups() for line in log.splitlines() if ROW.match(line)]
+    figures = []
+    for line in log.splitlines():
+        match = FIGURES.match(line)
+        if match and match.group(1) == bench:
+            figures.append((match.group(3) or "", dict(pair.split("=", 1) for pair in match.group(4).split(", "))))
+    if result.returncode != 0 and not figures:
+        rows.append(("run", f"failed: {log.strip().splitlines()[-1] if log.strip() else 'no output'}"))
+    return rows, figures, time.monotonic() - started
+
+
+def crossing_table():
+    def one_bench(entry):
+        block, bench = entry
+        return [(block, bench, corner, *simulate("crossings", bench, corner)) for corner in CROSSINGS]
+
+    # one thread a bench, since the corners of one bench share a run folder
+    with ThreadPoolExecutor(len(BLOCK_BENCHES)) as pool:
+        results = [line for lines in pool.map(one_bench, BLOCK_BENCHES) for line in lines]
+    table = ["| Block | Bench | Crossing | Rows | Met |", "|---|---|---|---|---|"]
+    for block, bench, corner, rows, figures, _ in results:
+        if not rows:
+            rows = [("(none)", "no row judged: " + ", ".join(f"{k}={v}" for _, f in figures for k, v in f.items()))]
+        for name, verdict in rows:
+            met = "yes" if verdict.startswith("met") else "no"
+            table.append(f"| {block} | {bench} | {corner} | {name}: {verdict} | {met} |")
+    return table
+
+
+def recorded_table():
+    def one_bench(bench):
+        lines = []
+        for what, name, corner, extra, names in RECORDED:
+            if name != bench:
+                continue
+            rows, figures, wall = simulate("phaseloop", bench, corner, extra)
+            shown = "; ".join(f"{case} " * bool(case) + ", ".join(f"{figure} = {values[figure]}"
+                                                                for figure in names if figure in values)
+                              for case, values in figures) or "no figures"
+            verdicts = "; ".join(f"{row}: {verdict}" for row, verdict in rows) or "none judged here"
+            lines.append(f"| {what} | {bench} | {corner} | {shown} | {verdicts} | {wall / 60:.1f} |")
+        return lines
+
+    # benches in parallel, the corners of one bench in turn, since they share a run folder
+    benches = sorted({entry[1] for entry in RECORDED})
+    with ThreadPoolExecutor(len(benches)) as pool:
+        lines = [line for group in pool.map(one_bench, benches) for line in group]
+    return ["| Run | Bench | Corner | Figures | Rows | Wall min |", "|---|---|---|---|---|---|", *lines]
+
+
+def main():
+    signoff_table = ROOT / "build/signoff/phaseloop/spec/table.md"
+    if not signoff_table.exists():
+        sys.exit(f"{signoff_table} is missing: make corners runs signoff run first")
+    text = ["# Corners and crossings", "",
+            "Written by make corners (scripts/corners.py). Do not edit by hand.", "",
+            "## Sign-off corners", "",
+            "The whole sign-off run of signoff/phaseloop.toml at tt, ss_cold and ff_hot.", "",
+            signoff_table.read_text().strip(), "",
+            "## Crossings", "",
+            "Each block's shortest bench at the crossings of signoff/crossings.toml, judged against the "
+            "rows of signoff/phaseloop.toml. A row printed here as not met is listed in signoff/pending.", "",
+            *crossing_table(), "",
+            "## Runs recorded once", "",
+            "These runs are too long for CI. The trim rows with samples are judged over the 20 samples.", "",
+            *recorded_table(), ""]
+    (ROOT / "doc/corners.md").write_text("\n".join(text))
+
+
+if __name__ == "__main__":
+    main()
