@@ -23,45 +23,41 @@ proc max {a b} { expr {$a > $b ? $a : $b} }
 
 # Device list
 
-# fet NAME p|n W L DRAIN GATE SOURCE, bulk at the row's rail
+# fet NAME p|n W L DRAIN GATE SOURCE, bulk at the row's rail. A slot holds
+# one device, or a pfet and an nfet whose pins in each column are on one net
+# or go to the own rail (pair).
 proc fet {name type w l d g s} {
-    lappend ::devices [list $name $type $w $l $d $g $s]
+    lappend ::slots [list [list $name $type $w $l $d $g $s]]
 }
 
-proc inv {p a y} {
-    fet $p/mp p 3 0.15 $y $a vdda
-    fet $p/mn n 1.5 0.15 $y $a vssa
+proc pair {p n} {
+    lappend ::slots [list $p $n]
 }
 
-proc drive {p a y} {
-    fet $p/mp p 6 0.15 $y $a vdda
-    fet $p/mn n 3 0.15 $y $a vssa
+proc inv {p a y {wp 3} {wn 1.5} {l 0.15}} {
+    pair [list $p/mp p $wp $l $y $a vdda] [list $p/mn n $wn $l $y $a vssa]
 }
 
-proc keep {p a y} {
-    fet $p/mp p 1.26 0.5 $y $a vdda
-    fet $p/mn n 1.26 0.5 $y $a vssa
-}
+proc drive {p a y} { inv $p $a $y 6 3 }
+proc keep {p a y} { inv $p $a $y 1.26 1.26 0.5 }
+proc slow {p a y} { inv $p $a $y 0.84 0.42 0.45 }
 
-proc slow {p a y} {
-    fet $p/mp p 0.84 0.45 $y $a vdda
-    fet $p/mn n 0.42 0.45 $y $a vssa
-}
-
+# nfets with vssa on the drain side are drawn the other way round
 proc nor2 {p a b y} {
-    fet $p/mpa p 6 0.15 $p/mid $a vdda
-    fet $p/mpb p 6 0.15 $y $b $p/mid
-    fet $p/mna n 1.5 0.15 $y $a vssa
-    fet $p/mnb n 1.5 0.15 $y $b vssa
+    pair [list $p/mpa p 6 0.15 $p/mid $a vdda] [list $p/mna n 1.5 0.15 vssa $a $y]
+    pair [list $p/mpb p 6 0.15 $y $b $p/mid] [list $p/mnb n 1.5 0.15 $y $b vssa]
+}
+
+proc nand2 {p a b y} {
+    pair [list $p/mpa p 3 0.15 $y $a vdda] [list $p/mna n 3 0.15 $y $a $p/mid]
+    pair [list $p/mpb p 3 0.15 $y $b vdda] [list $p/mnb n 3 0.15 vssa $b $p/mid]
 }
 
 proc aoi21 {p a b c y} {
     fet $p/mpa p 6 0.15 $p/mid $a vdda
-    fet $p/mpb p 6 0.15 $p/mid $b vdda
-    fet $p/mpc p 6 0.15 $y $c $p/mid
     fet $p/mna n 3 0.15 $y $a $p/nab
-    fet $p/mnb n 3 0.15 $p/nab $b vssa
-    fet $p/mnc n 1.5 0.15 $y $c vssa
+    pair [list $p/mpb p 6 0.15 $p/mid $b vdda] [list $p/mnb n 3 0.15 vssa $b $p/nab]
+    pair [list $p/mpc p 6 0.15 $y $c $p/mid] [list $p/mnc n 1.5 0.15 $y $c vssa]
 }
 
 proc flop {p clk rst q} {
@@ -89,32 +85,32 @@ proc split {p q out outb} {
 
 # The DN half is the UP half mirrored about the reset logic, so the two paths
 # get the same wires. Mirrored devices carry their drain on the left.
-proc pfd_devices {} {
-    set ::devices {}
+proc pfd_slots {} {
+    set ::slots {}
     split xoutu qup up upb
     flop xup ref rst qup
-    set left $::devices
+    set left $::slots
 
-    set ::devices {}
-    fet xand/mpa p 3 0.15 both_b qup vdda
-    fet xand/mna n 3 0.15 both_b qup xand/mid
+    set ::slots {}
+    nand2 xand qup qdn both_b
     slow xd1 both_b d1
     slow xd2 d1 d2
-    fet xrst/mpa p 3 0.15 rst d2 vdda
-    fet xrst/mna n 3 0.15 rst d2 xrst/mid
-    fet xrst/mpb p 3 0.15 rst en vdda
-    fet xrst/mnb n 3 0.15 xrst/mid en vssa
-    fet xand/mnb n 3 0.15 xand/mid qdn vssa
-    fet xand/mpb p 3 0.15 both_b qdn vdda
-    set center $::devices
+    nand2 xrst d2 en rst
+    set center $::slots
+    # keep the AND gate's two halves at the two ends of the reset logic
+    set center [list [lindex $center 0] {*}[lrange $center 2 end] [lindex $center 1]]
 
-    set ::devices {}
+    set ::slots {}
     split xoutd qdn dn dnb
     flop xdn fb rst qdn
     set right {}
-    foreach device [lreverse $::devices] {
-        lassign $device name type w l d g s
-        lappend right [list $name $type $w $l $s $g $d]
+    foreach slot [lreverse $::slots] {
+        set mirrored {}
+        foreach device $slot {
+            lassign $device name type w l d g s
+            lappend mirrored [list $name $type $w $l $s $g $d]
+        }
+        lappend right $mirrored
     }
     return [concat $left $center $right]
 }
@@ -139,25 +135,69 @@ proc drop {x y_from y_track} {
     rect via1 [expr {$x - 0.13}] [expr {$y_track - 0.13}] [expr {$x + 0.13}] [expr {$y_track + 0.13}]
 }
 
-proc draw_rows {devices ports} {
+proc draw_rows {slots ports} {
     global pitch column track_pitch
 
-    # tracks in order of first use
-    set keys {}
-    foreach device $devices {
-        lassign $device name type w l d g s
-        foreach net [list $s $g $d] {
-            if {$net ni {vdda vssa} && [track_key $net] ni $keys} { lappend keys [track_key $net] }
+    # pins on tracks, and the columns that a pair shares
+    set index 0
+    foreach slot $slots {
+        set x0 [expr {$index * $pitch}]
+        set columns [list $x0 [expr {$x0 + $column}] [expr {$x0 + 2 * $column}]]
+        foreach device $slot {
+            lassign $device name type w l d g s
+            foreach x $columns net [list $s $g $d] {
+                if {$net ni {vdda vssa}} { lappend pins($net) $x }
+            }
         }
+        if {[llength $slot] == 2} {
+            lassign [lindex $slot 0] name - - - pd pg ps
+            lassign [lindex $slot 1] - - - - nd ng ns
+            foreach top [list $ps $pg $pd] bottom [list $ns $ng $nd] {
+                if {$top ne $bottom && $top ne "vdda" && $bottom ne "vssa"} { error "$name: $top and $bottom share a column" }
+            }
+        }
+        incr index
+    }
+
+    # Tracks are packed from the left, a DN net always with its UP twin, and
+    # segments on one track keep 0.4 um apart.
+    foreach net [array names pins] {
+        set x1 [expr {[tcl::mathfunc::min {*}$pins($net)] - 0.2}]
+        set x2 [expr {[tcl::mathfunc::max {*}$pins($net)] + 0.2}]
+        set segment($net) [list $x1 $x2]
+        dict lappend spans [track_key $net] [list $x1 $x2]
+    }
+    set keys [lsort -real -index 1 [lmap key [dict keys $spans] {
+        list $key [tcl::mathfunc::min {*}[lmap span [dict get $spans $key] {lindex $span 0}]]
+    }]]
+    set tracks {}
+    foreach entry $keys {
+        set key [lindex $entry 0]
+        set chosen -1
+        for {set track 0} {$track < [llength $tracks] && $chosen < 0} {incr track} {
+            set free 1
+            foreach span [dict get $spans $key] {
+                foreach used [lindex $tracks $track] {
+                    if {[lindex $span 0] < [lindex $used 1] + 0.4 && [lindex $used 0] < [lindex $span 1] + 0.4} { set free 0 }
+                }
+            }
+            if {$free} { set chosen $track }
+        }
+        if {$chosen < 0} {
+            set chosen [llength $tracks]
+            lappend tracks {}
+        }
+        lset tracks $chosen [concat [lindex $tracks $chosen] [dict get $spans $key]]
+        dict set track_of $key $chosen
     }
 
     # heights
     set n_top 3.9
     set y_track0 [expr {$n_top + 0.8}]
-    set p_bottom [expr {$y_track0 + ([llength $keys] - 1) * $track_pitch + 0.8}]
+    set p_bottom [expr {$y_track0 + ([llength $tracks] - 1) * $track_pitch + 0.8}]
     set rail_top [expr {$p_bottom + 6.3}]
     set x_left -0.6
-    set x_right [expr {([llength $devices] - 1) * $pitch + 2 * $column + 0.6}]
+    set x_right [expr {([llength $slots] - 1) * $pitch + 2 * $column + 0.6}]
 
     # rails with substrate and well ties
     rect metal1 $x_left 0 $x_right 0.6
@@ -172,13 +212,16 @@ proc draw_rows {devices ports} {
     rect nsc [expr {$x_left + 0.32}] [expr {$rail_top + 0.22}] [expr {$x_right - 0.32}] [expr {$rail_top + 0.39}]
     rect mcon [expr {$x_left + 0.32}] [expr {$rail_top + 0.22}] [expr {$x_right - 0.32}] [expr {$rail_top + 0.39}]
 
-    set slot 0
-    foreach device $devices {
+    set index 0
+    set count 0
+    foreach slot $slots {
+      set x0 [expr {$index * $pitch}]
+      set xg [expr {$x0 + $column}]
+      set x2 [expr {$x0 + 2 * $column}]
+      incr index
+      foreach device $slot {
         lassign $device name type w l d g s
-        set x0 [expr {$slot * $pitch}]
-        set xg [expr {$x0 + $column}]
-        set x2 [expr {$x0 + 2 * $column}]
-        incr slot
+        incr count
 
         # row geometry: pfets grow up from p_bottom, nfets down from n_top,
         # gate contacts face the channel
@@ -225,24 +268,16 @@ proc draw_rows {devices ports} {
                 if {$kind ne "gate"} { error "$name: $net on a diffusion of the wrong row" }
                 rect metal1 [expr {$x - 0.115}] [expr {min($y_pin, $far_rail)}] [expr {$x + 0.115}] [expr {max($y_pin, $far_rail)}]
             } else {
-                set track [lsearch $keys [track_key $net]]
-                set y [expr {$y_track0 + $track * $track_pitch}]
-                drop $x $y_pin $y
-                lappend pins($net) $x
-                dict set track_of $net $y
+                drop $x $y_pin [expr {$y_track0 + [dict get $track_of [track_key $net]] * $track_pitch}]
             }
         }
+      }
     }
 
-    # tracks, one metal2 segment per net; twins on one track must not meet
-    foreach net [array names pins] {
-        set y [dict get $track_of $net]
-        set x1 [expr {[tcl::mathfunc::min {*}$pins($net)] - 0.2}]
-        set x2 [expr {[tcl::mathfunc::max {*}$pins($net)] + 0.2}]
-        foreach {other span} [array get segment] {
-            lassign $span oy ox1 ox2
-            if {$oy == $y && $x1 < $ox2 + 0.3 && $ox1 < $x2 + 0.3} { error "tracks of $net and $other meet" }
-        }
+    # one metal2 segment per net
+    foreach net [array names segment] {
+        set y [expr {$y_track0 + [dict get $track_of [track_key $net]] * $track_pitch}]
+        lassign $segment($net) x1 x2
         set segment($net) [list $y $x1 $x2]
         rect metal2 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
     }
@@ -262,15 +297,14 @@ proc draw_rows {devices ports} {
         }
         port make
     }
-    return [list [llength $devices] [llength $keys]]
+    return [list $count [llength $slots] [llength $tracks]]
 }
 
 # pfd, drawn afresh since load would read an old pfd.mag
 file delete -force pfd.mag pfd.gds
 load pfd
-set counts [draw_rows [pfd_devices] {vdda vssa ref fb en up upb dn dnb}]
-select top cell
-puts "pfd: [lindex $counts 0] devices, [lindex $counts 1] tracks"
+lassign [draw_rows [pfd_slots] {vdda vssa ref fb en up upb dn dnb}] devices slots tracks
+puts "pfd: $devices devices in $slots slots, $tracks tracks"
 save pfd
 gds write pfd.gds
 
