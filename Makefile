@@ -26,6 +26,14 @@ test: rtl
 typ: rtl
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# the drawn core into build/layout, then DRC, LVS and extraction
+.PHONY: layout
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+	signoff run signoff/core.toml --only drc,lvs,pex
+
 trim:
 	signoff sim $(CONFIG) trim --corner tt
 

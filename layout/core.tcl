@@ -1,12 +1,4 @@
-# Drawn core for Magic with the sky130A tech file, run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
-#
-# Every transistor sits alone in a slot 1.4 um wide, pfets in the nwell row at
-# the top and nfets in the row at the bottom, with one finger and its own
-# diffusion as in the schematic. Source, gate and drain drop on metal1 to a
-# channel of horizontal metal2 tracks between the rows, or run to the vdda and
-# vssa rails, which carry the well and substrate ties. The slots never share
-# an x range, so no two verticals can meet.
+# Drawn core for Magic with sky130A (make layout)
 
 snap internal
 file mkdir build/layout
@@ -123,6 +115,11 @@ proc track_key {net} {
 }
 
 # Drawing
+
+# Slots are 1.4 um wide, pfets in the nwell row at the top and nfets at the
+# bottom, each with one finger and its own diffusion as in the schematic.
+# Source, gate and drain drop on metal1 to horizontal metal2 tracks between
+# the rows, or run to the vdda and vssa rails, which carry the well ties.
 
 set pitch 1.4
 set column 0.4
