@@ -18,8 +18,8 @@ XMN y a vssa vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.
 .ends
 
 .subckt pfd_slow a y vdda vssa
-XMP y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.45 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the reset delay
-XMN y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the reset delay
+XMP y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L sets the reset delay with the drawn wiring
+XMN y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L sets the reset delay with the drawn wiring
 .ends
 
 .subckt pfd_nand2 a b y vdda vssa

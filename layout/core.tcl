@@ -32,7 +32,7 @@ proc inv {p a y {wp 3} {wn 1.5} {l 0.15}} {
 
 proc drive {p a y} { inv $p $a $y 6 3 }
 proc keep {p a y} { inv $p $a $y 1.26 1.26 0.5 }
-proc slow {p a y} { inv $p $a $y 0.84 0.42 0.45 }
+proc slow {p a y} { inv $p $a $y 0.84 0.42 0.25 }
 
 # nfets with vssa on the drain side are drawn the other way round
 proc nor2 {p a b y} {
