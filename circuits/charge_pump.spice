@@ -7,8 +7,13 @@ XMOFFB ibuf enb vssa vssa sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 p
 XMOFFN iref enb vssa vssa sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the nfet mirror gate down while off
 XMOFFP pgate en vdda vdda sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the pfet mirror gate up while off
 
-* nfet reference, low-voltage cascode diode (100 units of 0.5/4)
-XMNREF xref iref vssa vssa sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 100 units, Vov near 0.08 V at 10 uA
+* Both mirrors are built from identical unit devices, so that each can be
+* drawn as a common-centroid array. A group of units is one instance with
+* m, and mult gives its single mismatch draw the spread of the mean of m
+* units, as the drawn array will have.
+
+* nfet reference, low-voltage cascode diode
+XMNREF xref iref vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=25 mult=25 $ 25 units of 4% of Icp
 XMNREFC iref vbn xref vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode, matches the outputs
 
 * Cascode gates come from ibuf, not from iref, because a bias taken
@@ -18,42 +23,40 @@ XMPBN pbias ibuf vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 XMPB pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pfet diode for the buffer tail and vbn
 XMBNP vbn pbias vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 uA, half the diode
 XMBN vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ low W/L puts vbn a Vdsat above the cascode need
+* vbp tracks the UP units' Vdsat: a cascode replica at the same current
+* density sits on a triode device, so the units keep about 1.5 Vdsat from
+* ss_cold to ff_hot. A plain diode left them in triode at -40 C and 1.62 V.
 XMBPN vbp ibuf vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA, half the diode
-XMBP vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ low W/L puts vbp a Vdsat below the cascode need
+XMBPX xbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=4 ad=0.348 as=0.348 pd=3.18 ps=3.18 $ W/L a sixteenth of the replica's sets the drop
+XMBPC vbp vbp xbp vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of the UP cascode at a quarter of its current
 
 * nfet copy into the pfet reference
-XMNCPY xcopy iref vssa vssa sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 100 units, as the reference
+XMNCPY xcopy iref vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=25 mult=25 $ 25 units, as the reference
 XMNCPYC pgate vbn xcopy vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as the reference cascode
 
 * pfet reference, low-voltage cascode diode
-XMPREF xpref pgate vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ Vov near 0.15 V at 10 uA
-XMPREFC pgate vbp xpref vdda sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, matches the output
+XMPREF xpref pgate vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8 $ 8 units of 12.5%, wide for a low Vdsat at ss_cold
+XMPREFC pgate vbp xpref vdda sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode, wide to leave headroom at 1.1 V
 
 * UP source and steering
-XMPUP xup pgate vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as the pfet reference
-XMPUPC yup vbp xup vdda sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as the reference cascode
+XMPUP xup pgate vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8 $ 8 units, as the pfet reference
+XMPUPC yup vbp xup vdda sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as the reference cascode
 XMSUP cpout upb yup vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tens of mV at 10 uA, small charge
 XMSUPD dummy up yup vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the output switch
 
-* DN source, 92 units plus binary trim segments
-XMNDN xdn iref vssa vssa sky130_fd_pr__nfet_01v8 w=46 l=4 ad=13.34 as=13.34 pd=92.58 ps=92.58 $ 92 units
-* Every trim unit is its own 1.15/8 device, the same shape in every segment, so the
-* steps stay equal where a wider segment would carry a different current density.
-XMNT0U0 xt0 iref vssa vssa sky130_fd_pr__nfet_01v8 w=1.15 l=8 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ 1% of Icp, 1.15 not 1 for its narrow-width loss
-XMNT1U0 xt1 iref vssa vssa sky130_fd_pr__nfet_01v8 w=1.15 l=8 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ unit 1 of segment 1
-XMNT1U1 xt1 iref vssa vssa sky130_fd_pr__nfet_01v8 w=1.15 l=8 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ unit 2 of segment 1
-XMNT2U0 xt2 iref vssa vssa sky130_fd_pr__nfet_01v8 w=1.15 l=8 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ unit 1 of segment 2
-XMNT2U1 xt2 iref vssa vssa sky130_fd_pr__nfet_01v8 w=1.15 l=8 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ unit 2 of segment 2
-XMNT2U2 xt2 iref vssa vssa sky130_fd_pr__nfet_01v8 w=1.15 l=8 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ unit 3 of segment 2
-XMNT2U3 xt2 iref vssa vssa sky130_fd_pr__nfet_01v8 w=1.15 l=8 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ unit 4 of segment 2
-XMNT3U0 xt3 iref vssa vssa sky130_fd_pr__nfet_01v8 w=1.15 l=8 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ unit 1 of segment 3
-XMNT3U1 xt3 iref vssa vssa sky130_fd_pr__nfet_01v8 w=1.15 l=8 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ unit 2 of segment 3
-XMNT3U2 xt3 iref vssa vssa sky130_fd_pr__nfet_01v8 w=1.15 l=8 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ unit 3 of segment 3
-XMNT3U3 xt3 iref vssa vssa sky130_fd_pr__nfet_01v8 w=1.15 l=8 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ unit 4 of segment 3
-XMNT3U4 xt3 iref vssa vssa sky130_fd_pr__nfet_01v8 w=1.15 l=8 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ unit 5 of segment 3
-XMNT3U5 xt3 iref vssa vssa sky130_fd_pr__nfet_01v8 w=1.15 l=8 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ unit 6 of segment 3
-XMNT3U6 xt3 iref vssa vssa sky130_fd_pr__nfet_01v8 w=1.15 l=8 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ unit 7 of segment 3
-XMNT3U7 xt3 iref vssa vssa sky130_fd_pr__nfet_01v8 w=1.15 l=8 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ unit 8 of segment 3
+* DN source, 92% plus binary trim segments
+XMNDN xdn iref vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=23 mult=23 $ 23 units
+XMNT3 xt3 iref vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2 $ 8%, two units
+XMNT2 xt2 iref vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4%, one unit
+* The 2% and 1% segments are units in series. A narrower device of the
+* same length loses current to the narrow-width effect, and its step
+* moved from 0.8 to 1.3% over the process corners.
+XMNT1A xt1 iref xt1m vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2%, two units in series
+XMNT1B xt1m iref vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2%, two units in series
+XMNT0A xt0 iref xt0m1 vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1%, four units in series
+XMNT0B xt0m1 iref xt0m2 vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1%, four units in series
+XMNT0C xt0m2 iref xt0m3 vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1%, four units in series
+XMNT0D xt0m3 iref vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1%, four units in series
 XMST0 xdn trim0 xt0 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drop negligible at 0.1 uA
 XMST1 xdn trim1 xt1 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drop negligible at 0.2 uA
 XMST2 xdn trim2 xt2 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drop negligible at 0.4 uA
