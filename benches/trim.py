@@ -1,15 +1,10 @@
 """Production trim of the pump offset at 27 C and 1.8 V, then the offset at the corner."""
 
 import os
-import re
-import subprocess
 import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from bohphaseloop import spice, trim, tune  # noqa: E402
-from bohphaseloop.edges import DataError, read_wrdata  # noqa: E402
+from bohphaseloop import spice, trim, tune
+from bohphaseloop.edges import DataError, read_wrdata
 
 TRIM_VDD = 1.8
 TRIM_TEMP = 27
@@ -23,6 +18,13 @@ SETTLE = 40e-9
 CYCLES = 1
 START = FIRST_EDGE + SETTLE
 STOP = START + CYCLES * PERIOD
+
+# One edge alone holds UP or DN on, and the current is averaged late. The
+# branch left in the dummy node drives it past the buffer's reach, and the
+# kick through vbn and iref takes about 250 ns to die away.
+CURRENT_START = 280e-9
+CURRENT_STOP = 300e-9
+
 CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # The core as in the loop, with coincident ref and fb edges. The filter
@@ -32,7 +34,7 @@ DECK = """* pump trim core
 {netlist}
 .include {cells}
 .option reltol=1e-4
-.param code={code} vlock={vlock:.6f}
+.param code={code} vlock={vlock:.6f} ref_on=1 fb_on=1
 .param bit3={{floor(code/8)}} bit2={{floor(code/4)-2*floor(code/8)}}
 .param bit1={{floor(code/2)-2*floor(code/4)}} bit0={{code-2*floor(code/2)}}
 
@@ -52,9 +54,10 @@ xlo vco_out 0 0 vccd vccd lo sky130_fd_sc_hd__buf_2
 viref iref_vco iref 0
 
 * coincident edges through matched buffers, pulses half a count wide
-vedge edge 0 pulse(0 {{vdig}} {first}n 50p 50p 1.5625n {period}n)
-xrefbuf edge 0 0 vccd vccd ref_drive sky130_fd_sc_hd__buf_2
-xfbbuf edge 0 0 vccd vccd fb_drive sky130_fd_sc_hd__buf_2
+vrefedge ref_edge 0 pulse(0 {{vdig*ref_on}} {first}n 50p 50p 1.5625n {period}n)
+vfbedge fb_edge 0 pulse(0 {{vdig*fb_on}} {first}n 50p 50p 1.5625n {period}n)
+xrefbuf ref_edge 0 0 vccd vccd ref_drive sky130_fd_sc_hd__buf_2
+xfbbuf fb_edge 0 0 vccd vccd fb_drive sky130_fd_sc_hd__buf_2
 rref ref_drive ref 100
 rfb fb_drive fb 100
 xpfd vdda 0 ref fb ena up upb dn dnb pfd
@@ -77,109 +80,65 @@ xfilter vdda 0 vctrl ena loop_filter
 .end
 """
 
-# UP source and the code-8 DN devices, read at the operating point
-UP_DEVICE = "@m.xpump.xsteer.xmpup.msky130_fd_pr__pfet_01v8[id]"
-DN_DEVICES = ["@m.xpump.xsteer.xmndn.msky130_fd_pr__nfet_01v8[id]"] + [
-    f"@m.xpump.xsteer.xmnt3u{unit}.msky130_fd_pr__nfet_01v8[id]" for unit in range(8)]
-
-
-PROMPT = re.compile(r"^ngspice \d+ -> ")
-
-
-class Session:
-    """One interactive ngspice process, so every simulation keeps one mismatch draw."""
-
-    def __init__(self, deck, folder):
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / "trim_core.sp").write_text(deck)
-        self.log = open(self.folder / "trim_core.log", "w")
-        self.count = 0
-        self.process = subprocess.Popen(["ngspice", "-p", "trim_core.sp"], cwd=self.folder, text=True,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, bufsize=1)
-        self.send(["set wr_singlescale", "set wr_vecnames"])
-
-    def send(self, commands):
-        """Runs commands and returns their output lines; any error line raises."""
-        self.count += 1
-        marker = f"done_{self.count}"
-        self.process.stdin.write("\n".join(commands + [f"echo {marker}"]) + "\n")
-        self.process.stdin.flush()
-        lines = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                raise spice.SimulationError(f"ngspice stopped during: {'; '.join(commands)}")
-            self.log.write(line)
-            if line.rstrip().endswith(marker) and "echo" not in line:
-                break
-            lines.append(PROMPT.sub("", line.rstrip()))
-        bad = [line for line in lines if spice.FAILURE.search(line)]
-        if bad:
-            raise spice.SimulationError(f"ngspice failed in {'; '.join(commands)}: {bad[0].strip()}")
-        return lines
-
-    def values(self, commands):
-        found = {}
-        for line in self.send(commands):
-            match = re.match(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-            if match:
-                found[match.group(1).lower()] = float(match.group(2))
-        return found
-
-    def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.flush()
-                self.process.wait(timeout=60)
-            except (BrokenPipeError, subprocess.TimeoutExpired):
-                self.process.kill()
-        self.log.close()
-
 
 class Core:
-    """The trim core at a set of conditions and a trim code."""
+    """The trim core in one ngspice session, at a set of conditions and a trim code."""
 
     def __init__(self, session):
         self.session = session
         self.runs = 0
 
-    def set(self, code, vdd, temp, vlock):
-        self.session.send([f"alterparam code={code}", f"alterparam vdd={vdd}", f"alterparam vdig={vdd}",
-                           f"alterparam vlock={vlock:.6f}", "reset", f"option temp={temp}"])
+    def set(self, code, vdd, temp, vlock, ref_on=1, fb_on=1):
+        self.session.alter(temp, code=code, vdd=vdd, vdig=vdd, vlock=f"{vlock:.6f}", ref_on=ref_on, fb_on=fb_on)
 
-    def mismatch_na(self, vdd, temp, vlock):
-        """UP minus DN source current at code 8, from the operating point."""
-        self.set(NOMINAL_CODE, vdd, temp, vlock)
-        names = [UP_DEVICE] + DN_DEVICES
-        found = self.session.values(["op"] + [f"print {name}" for name in names] + ["destroy all"])
-        keys = [name.lower() for name in names]
-        missing = [name for name in keys if name not in found]
-        if missing:
-            raise spice.SimulationError(f"no operating point current for {missing[0]}")
-        up = abs(found[keys[0]])
-        down = sum(abs(found[key]) for key in keys[1:])
-        return (up - down) * 1e9
+    def _held_current(self, code, vdd, temp, vlock, ref_on, fb_on):
+        """Mean current out of cpout with one switch held on by a lone edge."""
+        self.set(code, vdd, temp, vlock, ref_on=ref_on, fb_on=fb_on)
+        self.runs += 1
+        name = f"held_{self.runs:02d}_{'up' if ref_on else 'dn'}.txt"
+        self.session.send([f"tran 10p {CURRENT_STOP * 1e9:.3f}n 0 50p",
+                           f"wrdata {name} i(vammeter)", "destroy all"])
+        window = CURRENT_STOP - CURRENT_START
+        return trim.cycle_charge(self.session.folder / name, "i(vammeter)", CURRENT_START, window, 1) / window
+
+    def currents(self, code, vdd, temp, vlock):
+        """UP and DN currents at cpout, each with only its own switch on."""
+        up = self._held_current(code, vdd, temp, vlock, ref_on=1, fb_on=0)
+        down = -self._held_current(code, vdd, temp, vlock, ref_on=0, fb_on=1)
+        if not (up > 0 and down > 0):
+            raise spice.SimulationError(f"pump currents at code {code} are {up:.3g} A (UP) and {down:.3g} A (DN)")
+        return up, down
+
+    def dummy_offset(self, code, vdd, temp, vlock):
+        """Dummy branch minus cpout at the operating point, both currents in the dummy branch."""
+        self.set(code, vdd, temp, vlock)
+        found = self.session.values(["op", "let dummy_offset = v(xpump.dummy) - v(cpout)",
+                                     "print dummy_offset", "destroy all"])
+        if "dummy_offset" not in found:
+            raise spice.SimulationError("no operating point for the dummy branch")
+        return found["dummy_offset"]
 
     def measure(self, code, vdd, temp, vlock):
-        """Charge per cycle, pump current and reset overlap at one code."""
+        """Charge per cycle, pump current, reset overlap and pulse widths at one code."""
         self.set(code, vdd, temp, vlock)
         self.runs += 1
         name = f"trim_{self.runs:02d}_code{code}.txt"
         self.session.send([f"tran 10p {STOP * 1e9:.3f}n 0 50p",
-                           f"wrdata {name} i(vammeter) i(viref) v(up) v(dn)", "destroy all"])
+                           f"wrdata {name} i(vammeter) i(viref) v(up) v(dn) v(upb)", "destroy all"])
         path = self.session.folder / name
         charge = trim.cycle_charge(path, "i(vammeter)", START, PERIOD, CYCLES)
         icp = trim.cycle_charge(path, "i(viref)", START, PERIOD, CYCLES) / PERIOD
-        data = read_wrdata(path, ["time", "v(up)", "v(dn)"])
-        both_high = trim.overlap(data["time"], data["v(up)"], data["v(dn)"], vdd / 2,
-                                 START, STOP) / CYCLES
+        data = read_wrdata(path, ["time", "v(up)", "v(dn)", "v(upb)"])
+        level = vdd / 2
+        both_high = trim.overlap(data["time"], data["v(up)"], data["v(dn)"], level, START, STOP) / CYCLES
+        up_width = trim.time_below(data["time"], data["v(upb)"], level, START, STOP) / CYCLES
+        dn_width = trim.time_above(data["time"], data["v(dn)"], level, START, STOP) / CYCLES
         offset = trim.offset_ps(charge, icp)
         print(f"code {code} at {vdd} V, {temp} C: {charge * 1e15:.4f} fC per cycle, "
-              f"Icp {icp * 1e6:.3f} uA, offset {offset:.2f} ps", file=sys.stderr)
-        return {"charge": charge, "icp": icp, "offset_ps": offset, "overlap": both_high}
+              f"Icp {icp * 1e6:.3f} uA, offset {offset:.2f} ps, "
+              f"UP {up_width * 1e12:.1f} ps, DN {dn_width * 1e12:.1f} ps", file=sys.stderr)
+        return {"charge": charge, "icp": icp, "offset_ps": offset, "overlap": both_high,
+                "up_width": up_width, "dn_width": dn_width}
 
 
 def main():
@@ -200,11 +159,11 @@ def main():
 
     deck = DECK.format(header=trim_header, netlist=netlist, cells=os.path.expandvars(CELLS), code=NOMINAL_CODE,
                        vlock=vlock_trim, first=FIRST_EDGE * 1e9, period=PERIOD * 1e9)
-    session = Session(deck, folder / "trim_core")
-    try:
+    trim_conditions = (TRIM_VDD, TRIM_TEMP, vlock_trim)
+    corner_conditions = (corner["vdd"], corner["temp"], vlock_corner)
+
+    with spice.Session(deck, folder / "trim_core", "trim_core") as session:
         core = Core(session)
-        trim_conditions = (TRIM_VDD, TRIM_TEMP, vlock_trim)
-        mismatch_first = core.mismatch_na(*trim_conditions)
 
         # search at 27 C and 1.8 V
         results = {}
@@ -216,18 +175,19 @@ def main():
         found = trim.search(simulate)
         residual_low = results[found.bracket[0]]["offset_ps"]
         residual_high = results[found.bracket[1]]["offset_ps"]
+        at_trim_code = results[found.code]
+        up_trim, down_trim = core.currents(found.code, *trim_conditions)
+        dummy_trim = core.dummy_offset(found.code, *trim_conditions)
 
         # offset at the corner with the code held
         if at_trim:
-            before, after = results[NOMINAL_CODE], results[found.code]
+            before, after = results[NOMINAL_CODE], at_trim_code
+            up_corner, down_corner, dummy_corner = up_trim, down_trim, dummy_trim
         else:
-            corner_conditions = (corner["vdd"], corner["temp"], vlock_corner)
             before = core.measure(NOMINAL_CODE, *corner_conditions)
             after = core.measure(found.code, *corner_conditions)
-
-        mismatch_last = core.mismatch_na(*trim_conditions)
-    finally:
-        session.close()
+            up_corner, down_corner = core.currents(found.code, *corner_conditions)
+            dummy_corner = core.dummy_offset(found.code, *corner_conditions)
 
     figures = {
         "spo_before_ps": before["offset_ps"],
@@ -240,8 +200,14 @@ def main():
         "vctrl_trim_v": vlock_trim,
         "vctrl_corner_v": vlock_corner,
         "search_simulations": found.simulations,
-        "up_dn_mismatch_first_na": mismatch_first,
-        "up_dn_mismatch_last_na": mismatch_last,
+        "up_width_trim_ps": at_trim_code["up_width"] * 1e12,
+        "dn_width_trim_ps": at_trim_code["dn_width"] * 1e12,
+        "up_width_ps": after["up_width"] * 1e12,
+        "dn_width_ps": after["dn_width"] * 1e12,
+        "up_minus_dn_trim_na": (up_trim - down_trim) * 1e9,
+        "up_minus_dn_na": (up_corner - down_corner) * 1e9,
+        "dummy_offset_trim_mv": dummy_trim * 1e3,
+        "dummy_offset_mv": dummy_corner * 1e3,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

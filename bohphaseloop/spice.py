@@ -93,3 +93,76 @@ def run_parallel(decks, folder):
     if failures:
         raise SimulationError("; ".join(failures))
     return results
+
+
+PROMPT = re.compile(r"^ngspice \d+ -> ")
+PRINTED = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class Session:
+    """One interactive ngspice process on one deck.
+
+    Every command sent goes to the same circuit, so a mismatch draw holds
+    across alterparam and reset. Rerunning a saved deck in batch would draw again.
+    """
+
+    def __init__(self, deck, folder, name):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / f"{name}.sp").write_text(deck)
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.count = 0
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, bufsize=1)
+        self.send(["set wr_singlescale", "set wr_vecnames"])
+
+    def send(self, commands):
+        """Runs commands and returns their output lines. Any error line raises."""
+        self.count += 1
+        marker = f"done_{self.count}"
+        self.process.stdin.write("\n".join(commands + [f"echo {marker}"]) + "\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise SimulationError(f"ngspice stopped during: {'; '.join(commands)}")
+            self.log.write(line)
+            if line.rstrip().endswith(marker) and "echo" not in line:
+                break
+            lines.append(PROMPT.sub("", line.rstrip()))
+        bad = [line for line in lines if FAILURE.search(line)]
+        if bad:
+            raise SimulationError(f"ngspice failed in {'; '.join(commands)}: {bad[0].strip()}")
+        return lines
+
+    def values(self, commands):
+        """Runs commands and returns every 'name = number' they printed, names in lower case."""
+        found = {}
+        for line in self.send(commands):
+            match = PRINTED.match(line)
+            if match:
+                found[match.group(1).lower()] = float(match.group(2))
+        return found
+
+    def alter(self, temp, **params):
+        """Sets deck parameters, resets the circuit, then sets the temperature, which reset clears."""
+        self.send([f"alterparam {name}={value}" for name, value in params.items()]
+                  + ["reset", f"option temp={temp}"])
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=60)
+            except (BrokenPipeError, subprocess.TimeoutExpired):
+                self.process.kill()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *problem):
+        self.close()

@@ -46,13 +46,18 @@ def offset_ps(charge, icp):
     return -charge / icp * 1e12
 
 
-def overlap(time, up, dn, level, start, stop):
-    """Time in seconds within start to stop during which up and dn are both above level."""
+def time_above(time, value, level, start, stop):
+    """Time in seconds within start to stop during which value is above level, crossings interpolated."""
     time = np.asarray(time, dtype=float)
-    both = np.minimum(np.asarray(up, dtype=float), np.asarray(dn, dtype=float)) - level
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1 or len(time) < 2:
+        raise ValueError("time and value must be one-dimensional, of equal length and at least two samples")
+    if start < time[0] or stop > time[-1] * (1 + 1e-9) or stop <= start:
+        raise ValueError(f"the window {start:.4g} to {stop:.4g} s is not inside the waveform "
+                         f"({time[0]:.4g} to {time[-1]:.4g} s)")
     inside = (time > start) & (time < stop)
     grid = np.concatenate(([start], time[inside], [stop]))
-    margin = np.interp(grid, time, both)
+    margin = np.interp(grid, time, value - level)
     total = 0.0
     for left, right, low, high in zip(grid[:-1], grid[1:], margin[:-1], margin[1:]):
         if low > 0 and high > 0:
@@ -61,6 +66,17 @@ def overlap(time, up, dn, level, start, stop):
             above = max(low, high)
             total += (right - left) * above / (above - min(low, high))
     return total
+
+
+def time_below(time, value, level, start, stop):
+    """Time in seconds within start to stop during which value is below level."""
+    return time_above(time, -np.asarray(value, dtype=float), -level, start, stop)
+
+
+def overlap(time, up, dn, level, start, stop):
+    """Time in seconds within start to stop during which up and dn are both above level."""
+    return time_above(time, np.minimum(np.asarray(up, dtype=float), np.asarray(dn, dtype=float)),
+                      level, start, stop)
 
 
 def cycle_charge(path, column, start, period, cycles):

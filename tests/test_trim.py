@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from bohphaseloop.edges import DataError
-from bohphaseloop.trim import charge_per_cycle, cycle_charge, offset_ps, overlap, search
+from bohphaseloop.trim import charge_per_cycle, cycle_charge, offset_ps, overlap, search, time_above, time_below
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 200e-9
@@ -76,6 +76,22 @@ def test_overlap_of_reset_pulses(samples):
     # both above mid-supply from 5.12 ns to 5.72 ns in each cycle
     assert overlap(samples, up, dn, 0.9, 105e-9, 305e-9) == pytest.approx(0.6e-9, abs=1e-12)
     assert overlap(samples, up, 0 * dn, 0.9, 105e-9, 305e-9) == 0
+
+
+def test_pulse_widths_of_both_polarities(samples):
+    # dn high for 0.6 ns, upb low for 0.55 ns, each once in the window
+    dn = 1.8 * pulses(samples, 5e-9, 0.6e-9, ramp=40e-12)
+    upb = 1.8 - 1.8 * pulses(samples, 5.02e-9, 0.55e-9, ramp=40e-12)
+    assert time_above(samples, dn, 0.9, 105e-9, 305e-9) == pytest.approx(0.6e-9, abs=1e-12)
+    assert time_below(samples, upb, 0.9, 105e-9, 305e-9) == pytest.approx(0.55e-9, abs=1e-12)
+    # swapped polarity reads the rest of the cycle, not the pulse
+    assert time_above(samples, upb, 0.9, 105e-9, 305e-9) == pytest.approx(200e-9 - 0.55e-9, abs=1e-12)
+
+
+def test_pulse_width_outside_the_waveform_fails(samples):
+    dn = 1.8 * pulses(samples, 5e-9, 0.6e-9)
+    with pytest.raises(ValueError, match="not inside"):
+        time_above(samples, dn, 0.9, 505e-9, 705e-9)
 
 
 # input files
