@@ -109,36 +109,31 @@ class Core:
             raise spice.SimulationError(f"pump currents at code {code} are {up:.3g} A (UP) and {down:.3g} A (DN)")
         return up, down
 
-    def dummy_offset(self, code, vdd, temp, vlock):
-        """Dummy branch minus cpout at the operating point, both currents in the dummy branch."""
-        self.set(code, vdd, temp, vlock)
-        found = self.session.values(["op", "let dummy_offset = v(xpump.dummy) - v(cpout)",
-                                     "print dummy_offset", "destroy all"])
-        if "dummy_offset" not in found:
-            raise spice.SimulationError("no operating point for the dummy branch")
-        return found["dummy_offset"]
-
     def measure(self, code, vdd, temp, vlock):
         """Charge per cycle, pump current, reset overlap and pulse widths at one code."""
         self.set(code, vdd, temp, vlock)
         self.runs += 1
         name = f"trim_{self.runs:02d}_code{code}.txt"
         self.session.send([f"tran 10p {STOP * 1e9:.3f}n 0 50p",
-                           f"wrdata {name} i(vammeter) i(viref) v(up) v(dn) v(upb)", "destroy all"])
+                           f"wrdata {name} i(vammeter) i(viref) v(up) v(dn) v(upb) v(cpout) v(xpump.dummy)",
+                           "destroy all"])
         path = self.session.folder / name
         charge = trim.cycle_charge(path, "i(vammeter)", START, PERIOD, CYCLES)
         icp = trim.cycle_charge(path, "i(viref)", START, PERIOD, CYCLES) / PERIOD
-        data = read_wrdata(path, ["time", "v(up)", "v(dn)", "v(upb)"])
+        data = read_wrdata(path, ["time", "v(up)", "v(dn)", "v(upb)", "v(cpout)", "v(xpump.dummy)"])
         level = vdd / 2
         both_high = trim.overlap(data["time"], data["v(up)"], data["v(dn)"], level, START, STOP) / CYCLES
         up_width = trim.time_below(data["time"], data["v(upb)"], level, START, STOP) / CYCLES
         dn_width = trim.time_above(data["time"], data["v(dn)"], level, START, STOP) / CYCLES
+        # dummy branch against cpout while both currents sit in it, before the next edge
+        quiet = PERIOD - 10e-9
+        dummy = trim.charge_per_cycle(data["time"], data["v(xpump.dummy)"] - data["v(cpout)"], START, quiet, 1) / quiet
         offset = trim.offset_ps(charge, icp)
         print(f"code {code} at {vdd} V, {temp} C: {charge * 1e15:.4f} fC per cycle, "
               f"Icp {icp * 1e6:.3f} uA, offset {offset:.2f} ps, "
               f"UP {up_width * 1e12:.1f} ps, DN {dn_width * 1e12:.1f} ps", file=sys.stderr)
         return {"charge": charge, "icp": icp, "offset_ps": offset, "overlap": both_high,
-                "up_width": up_width, "dn_width": dn_width}
+                "up_width": up_width, "dn_width": dn_width, "dummy": dummy}
 
 
 def main():
@@ -177,17 +172,15 @@ def main():
         residual_high = results[found.bracket[1]]["offset_ps"]
         at_trim_code = results[found.code]
         up_trim, down_trim = core.currents(found.code, *trim_conditions)
-        dummy_trim = core.dummy_offset(found.code, *trim_conditions)
 
         # offset at the corner with the code held
         if at_trim:
             before, after = results[NOMINAL_CODE], at_trim_code
-            up_corner, down_corner, dummy_corner = up_trim, down_trim, dummy_trim
+            up_corner, down_corner = up_trim, down_trim
         else:
             before = core.measure(NOMINAL_CODE, *corner_conditions)
             after = core.measure(found.code, *corner_conditions)
             up_corner, down_corner = core.currents(found.code, *corner_conditions)
-            dummy_corner = core.dummy_offset(found.code, *corner_conditions)
 
     figures = {
         "spo_before_ps": before["offset_ps"],
@@ -206,8 +199,8 @@ def main():
         "dn_width_ps": after["dn_width"] * 1e12,
         "up_minus_dn_trim_na": (up_trim - down_trim) * 1e9,
         "up_minus_dn_na": (up_corner - down_corner) * 1e9,
-        "dummy_offset_trim_mv": dummy_trim * 1e3,
-        "dummy_offset_mv": dummy_corner * 1e3,
+        "dummy_offset_trim_mv": at_trim_code["dummy"] * 1e3,
+        "dummy_offset_mv": after["dummy"] * 1e3,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
