@@ -3,7 +3,7 @@
 CONFIG := signoff/phaseloop.toml
 BENCHES := cp_compliance cp_buffer bias_startup vco_noise pfd_rearm trim loop_start loop_word
 
-.PHONY: all rtl test typ trim corners check clean
+.PHONY: all rtl test draw layout typ trim corners check clean
 
 all: rtl
 
@@ -23,30 +23,35 @@ test: rtl
 	sh tests/rtl/run.sh
 
 # every bench at the typical corner, the whole loop among them
-typ: rtl
+typ: rtl draw
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# the drawn core into build/layout, then DRC, LVS and extraction
-.PHONY: layout
-layout:
+# the drawn core into build/layout
+draw:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+
+# then its DRC, LVS and extraction
+layout: draw
 	signoff run signoff/core.toml --only drc,lvs,pex
 
-trim:
+trim: draw
 	signoff sim $(CONFIG) trim --corner tt
 
 # the whole sign-off run, then the crossings and the runs too long for CI, into doc/corners.md
-corners: rtl
+corners: rtl draw
 	@mkdir -p build
 	signoff run $(CONFIG) | tee build/signoff.log
 	python3 scripts/corners.py
 
-check: rtl test
+# both configurations: the macro's rows with the drawn core extracted, and the core itself
+check: rtl test draw
 	signoff run $(CONFIG) | tee build/signoff.log
+	signoff run signoff/core.toml | tee build/core.log
 	cat signoff/pending
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	tail -n 1 build/core.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 clean:
 	rm -rf build
