@@ -48,6 +48,17 @@ Each design failure met while building the macro, with its cause and fix.
 - With minimum gates the UP and DN paths of the PFD differed by up to 25 ps, and the untrimmed offset reached 49 ps. Gates three times wider cut the difference to 9 ps or less.
 - Vectors of the cp_compliance search defined while an analysis plot was current vanished with that plot. They are now defined before the first analysis.
 - Rerunning a saved trim deck in batch gives another mismatch draw than the trim itself, so the trim drives one interactive ngspice process (alterparam, reset, then option temp, which reset clears) for the whole search and the measurement.
+- The UP units and the pfet reference had -34 mV of saturation margin at ss_cold over cpout 0.5 to 1.1 V, so they were in triode at -40 C and 1.62 V and the pump changed regime between the trim conditions and the corner. The plain vbp diode spread by about 300 mV over corners, and no size of it fixed that. vbp now comes from a cascode replica at the units' current density standing on a triode pfet, so it follows their Vdsat. The units keep 75, 165 and 242 mV at ss_cold, tt and ff_hot, UP minus DN moves by 1 nA from the trim conditions to ss_cold, and the nominal trimmed offset at ss_cold went from 16.9 to 8.9 ps (`signoff sim signoff/phaseloop.toml trim --corner ss_cold --samples 0`).
+- Trim segments of 1% and 2% drawn as narrower devices of the unit's length lost current to the narrow-width effect, and their steps moved from 0.8 to 1.3% over the process corners. They are now four and two 4% units in series, and the steps are 0.96 to 1.11% at tt, ss, ff, sf and fs.
+- The trim bench read UP minus DN 30 to 40 ns after one switch turned on and found 300 to 600 nA that was not there. With one switch on, the other branch pulls the dummy node to about 0.04 V, which kicks vbn and iref for about 250 ns. The currents are now read from 280 to 300 ns.
+- The dummy node's offset, read from an operating point, came out at 218 mV at ss_cold, because the PFD's flops had latched there. It is now read in the quiet part of the measured cycle.
+
+## Drawn core
+
+- The first LVS runs of the pfd failed on the script's own retyping of the flop (the aoi21's output taken as q, master and masterb swapped in the two NOR gates). The script was corrected until LVS matched.
+- Magic's `load pfd` read an old pfd.mag from the working folder, so a new drawing was painted over the previous one and shorted q to qb. The script deletes pfd.mag and pfd.gds first.
+- Drawn with each device in its own slot and one metal2 track per net, the pfd took 2731 um2 with 330 fF of wiring, and its reset overlap rose to 1.12 ns at tt. Pairing a pfet and an nfet in one slot and packing the tracks gave 994 um2 and 201 fF.
+- Extracted, the reset overlap was still 1.23 ns at ss_cold against the 1.0 ns budget, because the schematic carries no wire loads inside the pfd (14 fF on rst and 12.8 fF on qup once drawn). The two delay inverters went from L = 0.45 to 0.25, which gives 0.62, 0.87 and 0.49 ns at tt, ss_cold and ff_hot on the extracted pfd (`signoff sim signoff/core.toml pfd_overlap --corner X`).
 
 ## Whole-loop benches
 
