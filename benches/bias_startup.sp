@@ -61,14 +61,17 @@ meas tran ifinal_slow avg i(vb2) from=120u to=130u
 meas tran vpre_fast find v(xf1.zero) when v(ena1)=vstart rise=1
 meas tran vpre_slow find v(vdda2) when v(ena2)=vstart rise=1
 meas tran vzero_slow find v(xf2.zero) when v(ena2)=vstart rise=1
+* supply at release on the slow ramp, where ena crosses half of it
+meas tran release_v find v(vdda2) when v(ena2)=0.5*v(vdda2) rise=1 from=10u
 
 * last time outside the 5% band, counted from the supply at 90%
 let out_fast = abs(i(vb1) - ifinal_fast) gt 0.05*abs(ifinal_fast)
 let out_slow = abs(i(vb2) - ifinal_slow) gt 0.05*abs(ifinal_slow)
 let late_fast = vecmax(out_fast*time) - t90_fast
 let late_slow = vecmax(out_slow*time) - t90_slow
-let settle_fast_us = 1e6*late_fast*(late_fast gt 0) + 0
-let settle_slow_us = 1e6*late_slow*(late_slow gt 0) + 0
+* Rounded to 10 ns, below which the 20 ns largest step says nothing.
+let settle_fast_us = 0.01*floor(1e8*late_fast*(late_fast gt 0) + 0.5)
+let settle_slow_us = 0.01*floor(1e8*late_slow*(late_slow gt 0) + 0.5)
 let settle_us = vecmax(settle_fast_us) 
 if settle_slow_us > settle_fast_us
   let settle_us = settle_slow_us
@@ -87,6 +90,7 @@ print start_fast_us start_slow_us
 print settle_fast_us settle_slow_us settle_us
 print ena_delay_fast_us ena_delay_slow_us ena_follow_ns
 print precharge_error_fast_pct precharge_error_slow_pct
+print release_v
 * CPU time of the analyses
 rusage time
 .endc

@@ -1,5 +1,8 @@
 * Second-order loop filter with precharge
 .subckt loop_filter vdda vssa vctrl en
+* Junction areas follow a folding into F fingers of w/F (at most 5 um) with 0.29 um diffusions, inner ones
+* shared and the drain inside where F is even. pd and ps are the field edge plus w, since the model takes off
+* one gate edge.
 
 * filter
 XR1 vctrl zero vssa sky130_fd_pr__res_high_po w=1.41 l=75.2 $ 17.6 kOhm
@@ -13,8 +16,8 @@ XMP0 enb en vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * precharge divider
 * The divider taps C1 directly and is switched at its ends, so both switches see the full supply on their gates and stay strong on a slow supply ramp.
 * Short switches leaked 0.3 uA into C1 at ff_hot with en high, which the pump would cancel as a static phase offset, so both are long.
-XMP1 dtop en vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ half-micron against leakage into C1 yet on at a 1 V supply, wide for the ratio
+XMP1 dtop en vdda vdda sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=29 as=30.45 pd=211.6 ps=222.18 $ half-micron against leakage into C1, wide so the ratio holds at a 1.25 V release at ss_cold
 XRT dtop zero vssa sky130_fd_pr__res_high_po w=1.41 l=31.6 $ 7.6 kOhm
 XRB zero dbot vssa sky130_fd_pr__res_high_po w=1.41 l=25.2 $ 6.2 kOhm, 0.45 of the divider with the switch drops
-XMN1 dbot enb vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ long against leakage, about 300 Ohm against 6.2 kOhm
+XMN1 dbot enb vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ long against leakage, about 300 Ohm against 6.2 kOhm
 .ends loop_filter
