@@ -24,7 +24,8 @@ Each design failure met while building the macro, with its cause and fix.
 - The first VCO mirror pfets needed 1.3 V of Vsg at ss_cold, where the pfet threshold is 1.0 to 1.15 V. The V-to-I went into triode and the VCO stopped at 150 MHz. The mirror pfets are now W/L 48 at L = 0.25.
 - A series-pfet current ceiling with a replica V-to-I was too soft at ss_cold. The ceiling is now a series nfet in the V-to-I branch whose gate sits at two stacked Vgs, which tracks threshold and resistor. f at vctrl = vdda is 429 to 599 MHz over the corners.
 - With a W/L 8 V-to-I nfet the VCO locked at 1.08 V at ss_cold, above the pump's range. W/L 24 brings lock to 0.72 to 0.90 V.
-- The Kvco spread was 1.75 from ss_cold to ff_hot, because the starving nodes inside each stage, held at the rails, add charge that bends f(I). The starving device and the switch now share one drain diffusion, and the spread is 1.60.
+- The Kvco spread was 1.75 from ss_cold to ff_hot, because the starving nodes inside each stage, held at the rails, add charge that bends f(I). The starving device and the switch then shared one drain diffusion of 0.3 um2, which gave 1.60, but no folding of a 24 um device gives that drain.
+- Every MOS in bias, vco and loop_filter now carries the junction areas of a stated folding (fingers of at most 4 or 5 um, 0.29 um diffusions, the inner ones shared). The ring's starving pfet is six fingers of 4 um, and its drain node carries 4.06 um2. The ring got slightly faster and the Kvco spread is 1.65 (loop_start at each corner: vco_fmax 569, 434 and 619 MHz, Kvco 1.14, 0.83 and 1.38 GHz/V at tt, ss_cold and ff_hot).
 - Scaling the V-to-I and its mirrors up four times for jitter shifted the L = 0.25 mirror ratios and took Kvco at ss_cold to 0.75 GHz/V. It was reverted, so the jitter stretch row stays unmet.
 - Precharge through transmission gates into vctrl was too slow at ss_cold (body effect, pfet off at 0.73 V). The divider now taps C1 directly and is switched at both ends.
 - Minimum-length precharge switches leaked 0.3 uA into C1 at ff_hot, about 6 ns of static offset. They are now L = 1 (nfet) and L = 0.5 (pfet), 0.04 nA.
@@ -33,6 +34,10 @@ Each design failure met while building the macro, with its cause and fix.
 - A 0.42/20 pfet falls in a model bin with a negative Pclm at ss, which stops ngspice. It is now 0.5/16.
 - The first power-on detector came out of the DC operating point half switched (ena at 0.82 V), so the whole loop started with the precharge partly on and lost 1.3 ns in six cycles. The operating point now gives ena = en.
 - Noise referred to vctrl through the rolled-off bias lines grows without limit at high frequency in vco_noise. The bench divides the output noise by the low-frequency gain instead.
+- The power-on detector released ena on the 100 us ramp at 1.01 V (ff at 1.62 V and 85 C) to 1.52 V (ss_cold), because two stacked Vgs against a weak load switch softly and fall steeply with temperature. The detector now compares two equal resistor branches, one into a unit nfet diode and one into 24 units over a degeneration resistor. They balance at vdda = Vgs + (R1/Rs) dVgs, where the falling Vgs and the rising dVgs nearly cancel over temperature, and a matched pair trips at that point with about 90 mV of hysteresis. Release is now 1.26 to 1.37 V over the corners and crossings (bias_startup's release_v), for about 11 uA more bias current.
+- With one Vgs in the detector's path the timer released ena too early on the fast ramp, and the precharge error at ff_hot reached -1.7%. The timer's charging pfet is now 1/2 (about 0.5 uA), for 2.3, 3.6 and 1.3 us at tt, ss_cold and ff_hot.
+- Released at 1.25 V at ss_cold, the precharge pfet saw too little gate drive and the slow-ramp precharge error reached -4.4%. It is now w = 200 at l = 0.5. At w = 300 its gate coupling lifted ena to 10% of a 0.54 V supply.
+- bias_startup printed a settle time of 0.00045 us at ff_1v62_85, which signoff takes as missing a prefix. Settle times are rounded to the bench's 10 ns.
 
 ## PFD and charge pump
 
