@@ -168,16 +168,22 @@ yet and the case stands in ``signoff/pending``.
    * - C4
      - serious
      - ena is released at 1.0 to 1.3 V of vdda on the 100 us ramp.
-     - Release between about 1.1 and 1.5 V at every corner and crossing.
-     - Pending.
+     - The power-on detector compares two resistor branches whose balance
+       point, Vgs plus a scaled dVgs, nearly holds over temperature, so ena
+       is released at 1.26 to 1.37 V at every corner and crossing.
+     - bias_startup prints release_v at every corner in CI and at the
+       crossings in make corners.
    * - C5
      - serious
      - trim reads currents through instance probes and the whole-loop decks
        set .ic on inner PFD nodes by hierarchical name, which an extracted
        core renames.
-     - Currents through sources at the pump's terminals; inner nets named so
-       that they resolve on the extracted core.
-     - Pending.
+     - The trim bench reads UP and DN through its own ammeter at cpout, with
+       one switch held on at a time. The whole-loop decks set .ic only on
+       qup and qdn, nets at the pfd's own level that keep their names once
+       extracted.
+     - trim, pfd_rearm, loop_start and loop_word run on the extracted pfd in
+       CI.
    * - C6
      - serious
      - The trimmed offset drifts 13.7 ps from 27 C and 1.8 V to ss_cold, and
@@ -189,8 +195,9 @@ yet and the case stands in ``signoff/pending``.
      - minor
      - The ring's stage current sources carry drain areas that no folding
        gives.
-     - Junction areas from the real folding of every MOS.
-     - Pending.
+     - Every MOS of bias, vco and loop_filter carries the junction areas of
+       a stated folding; pfd and charge_pump are extracted.
+     - loop_start prints vco_fmax, locked_vctrl and Kvco at every corner.
    * - C8
      - minor
      - The wires between pfd and charge_pump lie in neither cell's
