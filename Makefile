@@ -29,9 +29,11 @@ typ: rtl
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # the drawn core into build/layout, then DRC, LVS and extraction
-.PHONY: layout
-layout:
+.PHONY: draw layout
+draw:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+
+layout: draw
 	signoff run signoff/core.toml --only drc,lvs,pex
 
 trim:
