@@ -59,6 +59,7 @@ let icp = (up_only[middle] + dn_only[middle]) / 2
 let match_change_pct = 100 * (vecmax(net) - vecmin(net)) / icp
 let mismatch_pct = 100 * net[middle] / icp
 let icp_ua = 1e6 * icp
+let dummy_offset_mv = 1000 * (dc1.v(xpump.dummy)[middle] - dc1.v(cpout)[middle])
 let icp_low_ua = 1e6 * (up_only[0] + dn_only[0]) / 2
 let icp_high_ua = 1e6 * (up_only[points - 1] + dn_only[points - 1]) / 2
 print match_change_pct
@@ -66,6 +67,7 @@ print mismatch_pct
 print icp_ua
 print icp_low_ua
 print icp_high_ua
+print dummy_offset_mv
 rusage time
 .endc
 .end
