@@ -62,7 +62,10 @@ def main():
         view.set_layer_properties(entry, props)
         entry.next()
     view.zoom_fit()
-    view.save_image_with_options(OUTPUT, 1400, 520, 0, 0, 0, db.DBox(), False)
+    box = top.dbbox()
+    width = 1600
+    height = max(200, int(width * box.height() / box.width()) + 40)
+    view.save_image_with_options(OUTPUT, width, height, 0, 0, 0, db.DBox(), False)
     print(f"wrote {OUTPUT}")
 
 
