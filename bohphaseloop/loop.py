@@ -23,7 +23,10 @@ OUTPUT_NS = REFERENCE_NS / 51
 # are latches at the operating point, and it once found DN on, which pulled
 # vctrl 100 mV down before the first edge, so .ic clears qup and qdn. Their
 # complements inside the flops are left free, because those nets are renamed
-# once the core is extracted (xup.qb becomes xup_qb).
+# once the core is extracted (xup.qb becomes xup_qb). The power-on detector
+# in bias has hysteresis, and without a start for its output the operating
+# point failed gmin and source stepping and the event loop with the logic
+# never settled, so .ic sets ready as after a power-up.
 DECK = """* whole loop: {title}
 {header}
 {netlist}
@@ -46,7 +49,7 @@ rload load_src load 1k
 xtop vdda 0 vccd 0 ref fb en trim3 trim2 trim1 trim0 vco_clk out phaseloop
 xlogic vccd 0 clk320 rst_n logic_en load word5 word4 word3 word2 word1 word0 vco_clk ref fb logic
 .ic v(xtop.vctrl)={vctrl:.6f} v(xtop.xfilter.zero)={vctrl:.6f}
-+ v(xtop.xpfd.qup)=0 v(xtop.xpfd.qdn)=0
++ v(xtop.xpfd.qup)=0 v(xtop.xpfd.qdn)=0 v(xtop.xbias.ready)={vdd}
 {numerics}
 .control
 save {saves}
