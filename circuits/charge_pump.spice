@@ -26,9 +26,11 @@ XMBN vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd
 * vbp tracks the UP units' Vdsat: a cascode replica at the same current
 * density sits on a triode device, so the units keep about 1.5 Vdsat from
 * ss_cold to ff_hot. A plain diode left them in triode at -40 C and 1.62 V.
+* The drop is small enough to keep XMBPN saturated at ss with low R and C,
+* where vbp is only about 0.2 V.
 XMBPN vbp ibuf vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA, half the diode
-XMBPX xbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=4 ad=0.348 as=0.348 pd=3.18 ps=3.18 $ W/L a sixteenth of the replica's sets the drop
-XMBPC vbp vbp xbp vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of the UP cascode at a quarter of its current
+XMBPX xbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1.8 l=4 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ W/L 0.45 against the replica's 5 sets the drop
+XMBPC vbp vbp xbp vdda sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ quarter of the UP cascode at a quarter of its current
 
 * nfet copy into the pfet reference
 XMNCPY xcopy iref vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=25 mult=25 $ 25 units, as the reference
@@ -36,13 +38,20 @@ XMNCPYC pgate vbn xcopy vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=2
 
 * pfet reference, low-voltage cascode diode
 XMPREF xpref pgate vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8 $ 8 units of 12.5%, wide for a low Vdsat at ss_cold
-XMPREFC pgate vbp xpref vdda sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode, wide to leave headroom at 1.1 V
+XMPREFC pgate vbp xpref vdda sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode, as the UP cascode
+
+* The UP switches are saturated at lock (the output sits below their
+* threshold), so yup follows the switch that is on and moves by the pair's
+* threshold mismatch at every steer. That charge, C(yup) times the
+* mismatch, is an offset. The cascode is short and narrow to keep yup
+* small, and the switch area is near the least product of C(yup) and
+* threshold spread.
 
 * UP source and steering
 XMPUP xup pgate vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8 $ 8 units, as the pfet reference
-XMPUPC yup vbp xup vdda sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as the reference cascode
-XMSUP cpout upb yup vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tens of mV at 10 uA, small charge
-XMSUPD dummy up yup vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the output switch
+XMPUPC yup vbp xup vdda sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 20 at a quarter of the drain of a 40/2
+XMSUP cpout upb yup vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ minimum L has the lowest threshold, so the least drop at 1.1 V
+XMSUPD dummy up yup vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the output switch
 
 * DN source, 92% plus binary trim segments
 XMNDN xdn iref vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=23 mult=23 $ 23 units
