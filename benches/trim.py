@@ -14,6 +14,7 @@ NOMINAL_CODE = 8
 TUNING = 2e-3
 PERIOD = 200e-9
 FIRST_EDGE = 5e-9
+RELEASE = 1e-9
 SETTLE = 40e-9
 CYCLES = 1
 START = FIRST_EDGE + SETTLE
@@ -60,7 +61,15 @@ xrefbuf ref_edge 0 0 vccd vccd ref_drive sky130_fd_sc_hd__buf_2
 xfbbuf fb_edge 0 0 vccd vccd fb_drive sky130_fd_sc_hd__buf_2
 rref ref_drive ref 100
 rfb fb_drive fb 100
-xpfd vdda 0 ref fb ena up upb dn dnb pfd
+
+* The PFD's flops are latches at the operating point, and one found with UP
+* set collapses the dummy node, which the buffer takes 200 ns to restore.
+* The PFD is therefore held reset through the operating point and released
+* 4 ns before the first edge.
+vpfden pfd_edge 0 pulse(0 {{vdig}} {release}n 50p 50p 1 2)
+xpfdbuf pfd_edge 0 0 vccd vccd pfd_drive sky130_fd_sc_hd__buf_2
+rpfd pfd_drive pfd_en 100
+xpfd vdda 0 ref fb pfd_en up upb dn dnb pfd
 
 * trim pins
 vt3 t3 0 {{vdig*bit3}}
@@ -153,7 +162,8 @@ def main():
                                           tolerance=TUNING, slopes=False)["vctrl"]
 
     deck = DECK.format(header=trim_header, netlist=netlist, cells=os.path.expandvars(CELLS), code=NOMINAL_CODE,
-                       vlock=vlock_trim, first=FIRST_EDGE * 1e9, period=PERIOD * 1e9)
+                       vlock=vlock_trim, first=FIRST_EDGE * 1e9, period=PERIOD * 1e9,
+                       release=RELEASE * 1e9)
     trim_conditions = (TRIM_VDD, TRIM_TEMP, vlock_trim)
     corner_conditions = (corner["vdd"], corner["temp"], vlock_corner)
 
