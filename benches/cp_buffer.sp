@@ -1,58 +1,22 @@
-* charge pump dummy-branch buffer, loop gain by voltage and current injection
+* charge pump dummy-branch buffer, loop gain from the closed loop
 
-* One copy of the buffer with its pump and bias. The feedback wire from
-* the buffer output (x) to its inverting input (y) is cut here, and two
-* copies take a voltage and a current injection in the same run, so both
-* sides of the cut keep their real loading.
-.subckt buffer_fixture vdda level x y
-
-* controls
-ven enable 0 {vdd}
-ren enable en 1k
-venb enable_b 0 0
-renb enable_b enb 1k
-
-* bias and the pump reference from a vco held near lock
-xbias vdda 0 en ibuf imin ena bias
-vset vset 0 0.8
-rset vset vctrl 10k
-xvco vdda 0 vctrl imin iref vco_out vco
-cvco vco_out 0 5f
-
-* idle switches, both currents into the dummy branch
-vlow low 0 0
-vhigh high 0 {vdd}
-rup low up 1k
-rupb high upb 1k
-rdn low dn 1k
-rdnb high dnb 1k
-
-* trim code 8
-rt3 high trim3 1k
-rt2 low trim2 1k
-rt1 low trim1 1k
-rt0 low trim0 1k
-
-* pump output held through 1 kOhm
-rlevel level cpout 1k
-
-xsteer vdda 0 up upb dn dnb iref ibuf trim3 trim2 trim1 trim0 en enb cpout x pbias charge_pump_steer
-xbuffer vdda 0 ibuf pbias cpout y x charge_pump_buffer
-.ends
-
-* the whole pump with its loop closed, for the dummy node's error
+* The buffer follows cpout with its output tied to its inverting input, and
+* that wire lies inside the drawn pump, so the loop cannot be cut here. With
+* unity feedback the loop gain is the buffer's gain A, and the closed loop
+* gives H = A / (1 + A), so A = H / (1 - H) from the response of the dummy
+* node to cpout. The pump runs as in the loop, with both currents in the
+* dummy branch.
 .subckt closed_fixture vdda level
 
 * controls
 ven enable 0 {vdd}
 ren enable en 1k
 
-* bias and the pump reference from a vco held near lock
+* bias and the pump reference from the V-to-I held near lock
 xbias vdda 0 en ibuf imin ena bias
 vset vset 0 0.8
 rset vset vctrl 10k
-xvco vdda 0 vctrl imin iref vco_out vco
-cvco vco_out 0 5f
+xvtoi vdda 0 vctrl imin iref vtoi_vbp vtoi_vbn vco_vtoi
 
 * idle switches, both currents into the dummy branch
 vlow low 0 0
@@ -75,12 +39,7 @@ xpump vdda 0 up upb dn dnb iref ibuf trim3 trim2 trim1 trim0 en cpout charge_pum
 .ends
 
 vsupply vdda 0 {vdd}
-vlevel level 0 0.8
-xvoltage vdda level xv yv buffer_fixture
-vinject yv xv dc 0 ac 1
-xcurrent vdda level xc yc buffer_fixture
-vthrough yc xc dc 0 ac 0
-iinject 0 xc dc 0 ac 1
+vlevel level 0 dc 0.8 ac 1
 xclosed vdda level closed_fixture
 
 .control
@@ -98,17 +57,8 @@ foreach level $levels
   end
   destroy $curplot
   ac dec 40 1k 10g
-  let vx_v = v(xv)
-  let ix_v = i(vinject)
-  let vx_i = v(xc)
-
-  * solve the break for the loop gain (unilateral loop)
-  let vy_v = vx_v + 1
-  let load_y = -ix_v / vy_v
-  let ratio = vx_v / vy_v
-  let source_x = vx_i * (1 - ratio)
-  let gain_k = ratio + source_x * load_y
-  let loop = -gain_k / (1 + source_x * load_y)
+  let follow = v(xclosed.xpump.dummy) / v(xclosed.cpout)
+  let loop = follow / (1 - follow)
   let loop_db = db(loop)
   let loop_deg = 180 / pi * cph(loop)
 

@@ -78,6 +78,10 @@ rhold hold cpout 1k $ 10 uA of pump current moves cpout by 10 mV only
 
 .options method=trap
 
+* The power-on detector in bias has hysteresis, and some operating points
+* of this deck failed to converge until its output was started high, as
+* after a power-up.
+.ic v(xbias.ready)={vdd}
 .control
 save v(ref) v(up) v(dn) v(vccd)
 tran 10p 616n 0 20p

@@ -29,7 +29,8 @@ CURRENT_STOP = 300e-9
 CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # The core as in the loop, with coincident ref and fb edges. The filter
-# starts at the locked vctrl and iref comes from its own vco at that vctrl.
+# starts at the locked vctrl and iref comes from the vco's V-to-I cell at
+# that vctrl, without its ring.
 DECK = """* pump trim core
 {header}
 {netlist}
@@ -46,12 +47,10 @@ venable enable 0 {{vdd}}
 renable enable en 1k
 xbias vdda 0 en ibuf imin ena bias
 
-* pump reference from a vco at the locked vctrl
+* pump reference from the V-to-I at the locked vctrl
 vset vset 0 {{vlock}}
 rset vset vco_ctrl 10k
-xvco vdda 0 vco_ctrl imin iref_vco vco_out vco
-xclk vco_out 0 0 vccd vccd vco_clk sky130_fd_sc_hd__buf_2
-xlo vco_out 0 0 vccd vccd lo sky130_fd_sc_hd__buf_2
+xvtoi vdda 0 vco_ctrl imin iref_vco vtoi_vbp vtoi_vbn vco_vtoi
 viref iref_vco iref 0
 
 * coincident edges through matched buffers, pulses half a count wide

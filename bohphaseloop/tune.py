@@ -35,6 +35,7 @@ vibuf ibuf 0 0.6
 viref iref 0 0.6
 xclk out 0 0 vccd vccd vco_clk sky130_fd_sc_hd__buf_2
 xout out 0 0 vccd vccd lo sky130_fd_sc_hd__buf_2
+.ic v(xbias.ready)={{vdd}}
 {numerics}
 .control
 tran 10p {stop}n 0 {max_step}

@@ -21,26 +21,12 @@ XMP3 ibuf pg vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=1.45 as=2.9 pd=10.58 
 XMP4 imin pg vdda vdda sky130_fd_pr__pfet_01v8 w=1.1 l=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 1 uA, narrow-width effect included
 
 * power-on delay
-XMP5 por pg vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.5 uA into the timing cap
-XCP por vssa sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, holds ena about 2 us past a fast ramp at tt
-
-* supply detector
-* The two branches carry equal currents at vdda = Vgs + (R1/Rs) dVgs. The falling Vgs and the rising dVgs of
-* the 24:1 pair nearly cancel in temperature, so the release spreads 1.24 to 1.37 V where two Vgs spread 0.5 V.
-XRD1 vdda sdiode vssa sky130_fd_pr__res_high_po w=0.69 l=430 $ R1, 200 kOhm, sets the release near 1.3 V
-XMS4 sdiode sdiode vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the 24:1 pair
-XRD2 vdda strip vssa sky130_fd_pr__res_high_po w=0.69 l=430 $ equal to R1, so the branches balance at sdiode = strip
-XMS5 strip sdiode sdegen vssa sky130_fd_pr__nfet_01v8 w=4 l=1 m=24 ad=0.58 as=0.6283 pd=4.29 ps=4.6475 $ 24 units in one folded row
-XRD3 sdegen vssa vssa sky130_fd_pr__res_high_po w=0.69 l=78 $ Rs, 37 kOhm, about 3 uA per branch at the trip
-
-* comparator, strip against sdiode
-XMC1 cref sdiode vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMC2
-XMC2 stack strip vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMC1
-XMC3 stack strip hyst vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ doubles XMC2 once ready, about 90 mV of hysteresis
-XMC4 hyst ready vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch for XMC3
-XMC5 cref cref vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short, so it conducts at 1.1 V of supply at ss_cold
-XMC6 det cref vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMC5
-XMD1 det por stack vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ timer gate, wide so it adds no offset
+XMP5 por pg vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.4 uA into the timing cap
+XCP por vssa sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, about 1.6 us to the detector threshold at tt
+XMD1 det por ds vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ threshold two Vgs, so ready needs vdda above them
+XMD2 ds ds vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second Vgs of the threshold
+XMD4 ds ready vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hysteresis, snaps ready high on a slow ramp
+XMD3 det vssa vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak load, under 1 uA
 XCD det vdda sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds det up while the supply ramps below the pfet threshold
 XMI1 ready det vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 XMI2 ready det vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter

@@ -168,11 +168,11 @@ yet and the case stands in ``signoff/pending``.
    * - C4
      - serious
      - ena is released at 1.0 to 1.3 V of vdda on the 100 us ramp.
-     - The power-on detector compares two resistor branches whose balance
-       point, Vgs plus a scaled dVgs, nearly holds over temperature, so ena
-       is released at 1.26 to 1.37 V at every corner and crossing.
-     - bias_startup prints release_v at every corner in CI and at the
-       crossings in make corners.
+     - Release between about 1.1 and 1.5 V at every corner and crossing. A
+       resistor-balanced detector met it in bias_startup but broke the
+       operating points of the pump benches and was taken out.
+     - Pending. bias_startup prints release_v at every corner in CI and at
+       the crossings in make corners.
    * - C5
      - serious
      - trim reads currents through instance probes and the whole-loop decks

@@ -325,9 +325,9 @@ set pump_size {
     mnrefc {10 1}      mncpyc {10 1}      mndnc {10 1}
     mbuf {4 2}         mpbn {4 2}         mpb {8 2}
     mbnp {4 2}         mbn {0.42 2}
-    mbpn {2 2}         mbpx {1.2 4}       mbpc {10 2}
-    mprefc {40 2}      mpupc {40 2}
-    msup {2 0.15}      msupd {2 0.15}     msdn {1 0.15}     msdnd {1 0.15}
+    mbpn {2 2}         mbpx {1.8 4}       mbpc {2.5 0.5}
+    mprefc {10 0.5}    mpupc {10 0.5}
+    msup {4 0.15}      msupd {4 0.15}     msdn {1 0.15}     msdnd {1 0.15}
     mst0 {0.5 0.15}    mst1 {0.5 0.15}    mst2 {0.5 0.15}   mst3 {1 0.15}
     mtn {4 2}          mtp {8 2}          mload {8 2}
     mn1 {20 0.5}       mn2 {20 0.5}       mp3 {8 0.5}       mp4 {8 0.5}

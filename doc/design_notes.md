@@ -34,9 +34,8 @@ Each design failure met while building the macro, with its cause and fix.
 - A 0.42/20 pfet falls in a model bin with a negative Pclm at ss, which stops ngspice. It is now 0.5/16.
 - The first power-on detector came out of the DC operating point half switched (ena at 0.82 V), so the whole loop started with the precharge partly on and lost 1.3 ns in six cycles. The operating point now gives ena = en.
 - Noise referred to vctrl through the rolled-off bias lines grows without limit at high frequency in vco_noise. The bench divides the output noise by the low-frequency gain instead.
-- The power-on detector released ena on the 100 us ramp at 1.01 V (ff at 1.62 V and 85 C) to 1.52 V (ss_cold), because two stacked Vgs against a weak load switch softly and fall steeply with temperature. The detector now compares two equal resistor branches, one into a unit nfet diode and one into 24 units over a degeneration resistor. They balance at vdda = Vgs + (R1/Rs) dVgs, where the falling Vgs and the rising dVgs nearly cancel over temperature, and a matched pair trips at that point with about 90 mV of hysteresis. Release is now 1.26 to 1.37 V over the corners and crossings (bias_startup's release_v), for about 11 uA more bias current.
-- With one Vgs in the detector's path the timer released ena too early on the fast ramp, and the precharge error at ff_hot reached -1.7%. The timer's charging pfet is now 1/2 (about 0.5 uA), for 2.3, 3.6 and 1.3 us at tt, ss_cold and ff_hot.
-- Released at 1.25 V at ss_cold, the precharge pfet saw too little gate drive and the slow-ramp precharge error reached -4.4%. It is now w = 200 at l = 0.5. At w = 300 its gate coupling lifted ena to 10% of a 0.54 V supply.
+- The power-on detector releases ena on the 100 us ramp at 1.01 V (ff at 1.62 V and 85 C) to 1.52 V (ss_cold), because two stacked Vgs against a weak load switch softly and fall steeply with temperature. A detector that compares two equal resistor branches, one into a unit nfet diode and one into 24 units over a degeneration resistor, balances at vdda = Vgs + (R1/Rs) dVgs, where the falling Vgs and the rising dVgs nearly cancel over temperature. With a matched pair tripping at that point (about 90 mV of hysteresis) it released ena at 1.26 to 1.37 V over every corner and crossing in bias_startup, for about 11 uA more bias current, and its timer needed a 1/2 charging pfet to keep the fast-ramp precharge. Beside the pump, though, the DC sweeps of cp_compliance failed gmin and source stepping at most points, and at tt and ss_cold one point landed on a wrong solution (pump_match read 15%). Nodesets on the detector's nodes mended tt but not ss_cold, and the whole-loop probe hung in its operating point until ready was set by .ic. The detector was taken out again, and the release stays open in signoff/pending.
+- Released at 1.25 V at ss_cold, the precharge pfet of the filter saw too little gate drive and the slow-ramp precharge error reached -4.4%. It is now w = 200 at l = 0.5, which also helps the present detector at its lowest release. At w = 300 its gate coupling lifted ena to 10% of a 0.54 V supply.
 - bias_startup printed a settle time of 0.00045 us at ff_1v62_85, which signoff takes as missing a prefix. Settle times are rounded to the bench's 10 ns.
 
 ## PFD and charge pump
@@ -57,6 +56,12 @@ Each design failure met while building the macro, with its cause and fix.
 - Trim segments of 1% and 2% drawn as narrower devices of the unit's length lost current to the narrow-width effect, and their steps moved from 0.8 to 1.3% over the process corners. They are now four and two 4% units in series, and the steps are 0.96 to 1.11% at tt, ss, ff, sf and fs.
 - The trim bench read UP minus DN 30 to 40 ns after one switch turned on and found 300 to 600 nA that was not there. With one switch on, the other branch pulls the dummy node to about 0.04 V, which kicks vbn and iref for about 250 ns. The currents are now read from 280 to 300 ns.
 - The dummy node's offset, read from an operating point, came out at 218 mV at ss_cold, because the PFD's flops had latched there. It is now read in the quiet part of the measured cycle.
+- With mismatch the untrimmed offset spread by -42 to 70 ps over 20 samples at tt (sigma 30 ps, against 35 ps at 3 sigma), and one sample ran past the trim range. The steering switches are saturated at lock (XMSUP: Vsd 0.23 V against a Vdsat of 0.18 V at tt), so yup sits a threshold above the gate of whichever switch is on, and every steer moves yup by the pair's threshold mismatch and puts C(yup) times that into the output. Shifting one switch by one sigma of threshold moved the offset by 28 to 31 ps with the 40/2 UP cascode. The UP cascodes are now 10/0.5, which cuts C(yup) about four times, and the UP switches 4/0.15, near the least product of node capacitance and threshold spread. One sigma of an UP switch is now worth 8 to 10 ps, and 20 samples at tt spread the untrimmed offset from -17 to 32 ps (sigma 15 ps) and the trimmed one from -3.0 to 1.3 ps (`signoff sim signoff/phaseloop.toml trim --corner tt`, schematic).
+- Switches moved to the mirror side, with one cascode per branch, left the off branch's cascode source floating, and its tail current of tens of nA lasted the whole cycle (-401 ps of offset at tt). That arrangement was dropped.
+- UP switches at 2/0.3 dropped about 125 mV at cpout 1.1 V and put the UP cascode in triode at ff, 1.62 V and 85 C. DN switches at 2/0.15 cut the DN pair's share of the ss_cold spread but added 5 to 6 ps of nominal drift to ss_cold, so both stayed as they were.
+- Two trim samples read -1718 and -1626 ps, because the operating point had latched the PFD with UP on, which collapsed the dummy node for 200 ns. The trim bench now holds the PFD's enable low through the operating point and releases it 4 ns before the first edge.
+- At ss with low R and C, vbp sits near 0.15 V and XMBPN, which sinks the replica's current, was in triode by 8 mV. A smaller replica drop (XMBPX 1.8/4) gives it 55 mV and leaves the UP units 56 mV at ss_cold.
+- cp_buffer cut the buffer's feedback wire inside its own copy of the pump's two halves, which the drawn pump no longer has. The bench now takes the loop gain from the closed loop, A = H / (1 - H) with H the response of the dummy node to cpout, since the feedback is a plain wire. On the schematic at tt the cut loop gave 92.3 degrees and the closed loop 95.9.
 
 ## Drawn core
 
