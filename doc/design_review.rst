@@ -188,9 +188,16 @@ yet and the case stands in ``signoff/pending``.
      - serious
      - The trimmed offset drifts 13.7 ps from 27 C and 1.8 V to ss_cold, and
        the UP mirror is in triode at -40 C and 1.62 V.
-     - Every mirror and cascode saturated with margin at every corner;
-       trimmed offset within 10 ps on the schematic.
-     - Pending.
+     - vbp from a cascode replica on a triode pfet, so the UP units keep
+       75 mV or more at ss_cold; UP cascodes short and narrow and UP switches
+       4/0.15 against the charge that the switch pair's threshold mismatch
+       moves at every steer. UP and DN paths in the PFD are still of unequal
+       structure (three inverters against a transmission gate and two).
+     - trim prints the UP and DN widths, UP minus DN and the dummy offset at
+       the trim conditions and at the corner, on the extracted core in CI;
+       the 20-sample runs at ss_cold and ff_hot in make corners. The
+       ss_cold target over mismatch is not met and stands in
+       signoff/pending.
    * - C7
      - minor
      - The ring's stage current sources carry drain areas that no folding
@@ -203,12 +210,15 @@ yet and the case stands in ``signoff/pending``.
      - The wires between pfd and charge_pump lie in neither cell's
        extraction.
      - The top level keeps their estimated loads until it is drawn.
-     - Pending, with the drawn core.
+     - circuits/phaseloop.spice keeps cw_up, cw_upb, cw_dn and cw_dnb; the
+       whole-loop benches simulate both cells extracted.
    * - C9
      - minor
      - A mirror of 1% units roughly doubles the whole loop's cost per step.
-     - Mirror units sized with the run time in view.
-     - Pending, with the drawn core.
+     - Mirror units of 4% of Icp (nfet 2/4, pfet 10/4), the 1% and 2% trim
+       segments as four and two units in series; the extracted pump has 157
+       devices.
+     - loop_word prints its CPU and wall time on the extracted core in CI.
    * - C10
      - minor
      - Scratch files sat at the project's root.

@@ -14,13 +14,18 @@ CROSSINGS = ["ss_1v62_m40", "ff_1v62_85", "ss_low_rc", "ff_high_rc", "sf", "fs"]
 BLOCK_BENCHES = [("bias, loop_filter", "bias_startup"), ("vco", "vco_noise"), ("pfd", "pfd_rearm"),
                  ("charge_pump", "cp_compliance"), ("charge_pump", "cp_buffer")]
 
-# (what, bench, corner, extra arguments, figures to show)
+# (what, configuration, bench, corner, extra arguments, figures to show). Runs of one bench
+# alternate between the two configurations, whose run folders differ, so all run at once.
 RECORDED = [
-    ("trim over 20 mismatch samples", "trim", "ss_cold", ["--samples", "20"], ["spo_after_ps", "spo_before_ps"]),
-    ("trim over 20 mismatch samples", "trim", "ff_hot", ["--samples", "20"], ["spo_after_ps", "spo_before_ps"]),
-    ("184 ns long-way step, word 0 to 1", "loop_word", "ss_cold", [], ["step_error_deg", "locked_spread_deg"]),
-    ("184 ns long-way step, word 0 to 1", "loop_word", "ff_hot", [], ["step_error_deg", "locked_spread_deg"]),
-    ("start vctrl 1 mV off the tuned value", "loop_start", "tt", ["--at", "start_offset_mv=1,-1"],
+    ("trim over 20 mismatch samples", "phaseloop", "trim", "ss_cold", ["--samples", "20"],
+     ["spo_after_ps", "spo_before_ps"]),
+    ("trim over 20 mismatch samples", "crossings", "trim", "ff_hot", ["--samples", "20"],
+     ["spo_after_ps", "spo_before_ps"]),
+    ("184 ns long-way step, word 0 to 1", "phaseloop", "loop_word", "ss_cold", [],
+     ["step_error_deg", "locked_spread_deg"]),
+    ("184 ns long-way step, word 0 to 1", "crossings", "loop_word", "ff_hot", [],
+     ["step_error_deg", "locked_spread_deg"]),
+    ("start vctrl 1 mV off the tuned value", "phaseloop", "loop_start", "tt", ["--at", "start_offset_mv=1,-1"],
      ["start_offset_mv", "pfd_error_ns", "start_error_ns"]),
 ]
 
@@ -58,29 +63,23 @@ def crossing_table():
         if not rows:
             rows = [("(none)", "no row judged: " + ", ".join(f"{k}={v}" for _, f in figures for k, v in f.items()))]
         for name, verdict in rows:
-            met = "yes" if verdict.startswith("met") else "no"
+            met = "yes" if verdict.startswith("met") else "printed" if "no limit" in verdict else "no"
             table.append(f"| {block} | {bench} | {corner} | {name}: {verdict} | {met} |")
     return table
 
 
 def recorded_table():
-    def one_bench(bench):
-        lines = []
-        for what, name, corner, extra, names in RECORDED:
-            if name != bench:
-                continue
-            rows, figures, wall = simulate("phaseloop", bench, corner, extra)
-            shown = "; ".join(f"{case} " * bool(case) + ", ".join(f"{figure} = {values[figure]}"
-                                                                for figure in names if figure in values)
-                              for case, values in figures) or "no figures"
-            verdicts = "; ".join(f"{row}: {verdict}" for row, verdict in rows) or "none judged here"
-            lines.append(f"| {what} | {bench} | {corner} | {shown} | {verdicts} | {wall / 60:.1f} |")
-        return lines
+    def one_run(entry):
+        what, config, bench, corner, extra, names = entry
+        rows, figures, wall = simulate(config, bench, corner, extra)
+        shown = "; ".join(f"{case} " * bool(case) + ", ".join(f"{figure} = {values[figure]}"
+                                                            for figure in names if figure in values)
+                          for case, values in figures) or "no figures"
+        verdicts = "; ".join(f"{row}: {verdict}" for row, verdict in rows) or "none judged here"
+        return f"| {what} | {bench} | {corner} | {shown} | {verdicts} | {wall / 60:.1f} |"
 
-    # benches in parallel, the corners of one bench in turn, since they share a run folder
-    benches = sorted({entry[1] for entry in RECORDED})
-    with ThreadPoolExecutor(len(benches)) as pool:
-        lines = [line for group in pool.map(one_bench, benches) for line in group]
+    with ThreadPoolExecutor(len(RECORDED)) as pool:
+        lines = list(pool.map(one_run, RECORDED))
     return ["| Run | Bench | Corner | Figures | Rows | Wall min |", "|---|---|---|---|---|---|", *lines]
 
 
@@ -88,6 +87,9 @@ def main():
     signoff_table = ROOT / "build/signoff/phaseloop/spec/table.md"
     if not signoff_table.exists():
         sys.exit(f"{signoff_table} is missing: make corners runs signoff run first")
+    with ThreadPoolExecutor(2) as pool:
+        crossings = pool.submit(crossing_table)
+        recorded = pool.submit(recorded_table)
     text = ["# Corners and crossings", "",
             "Written by make corners (scripts/corners.py). Do not edit by hand.", "",
             "## Sign-off corners", "",
@@ -96,10 +98,10 @@ def main():
             "## Crossings", "",
             "Each block's shortest bench at the crossings of signoff/crossings.toml, judged against the "
             "rows of signoff/phaseloop.toml. A row printed here as not met is listed in signoff/pending.", "",
-            *crossing_table(), "",
+            *crossings.result(), "",
             "## Runs recorded once", "",
             "These runs are too long for CI. The trim rows with samples are judged over the 20 samples.", "",
-            *recorded_table(), ""]
+            *recorded.result(), ""]
     (ROOT / "doc/corners.md").write_text("\n".join(text))
 
 

@@ -62,6 +62,7 @@ Each design failure met while building the macro, with its cause and fix.
 - Two trim samples read -1718 and -1626 ps, because the operating point had latched the PFD with UP on, which collapsed the dummy node for 200 ns. The trim bench now holds the PFD's enable low through the operating point and releases it 4 ns before the first edge.
 - At ss with low R and C, vbp sits near 0.15 V and XMBPN, which sinks the replica's current, was in triode by 8 mV. A smaller replica drop (XMBPX 1.8/4) gives it 55 mV and leaves the UP units 56 mV at ss_cold.
 - cp_buffer cut the buffer's feedback wire inside its own copy of the pump's two halves, which the drawn pump no longer has. The bench now takes the loop gain from the closed loop, A = H / (1 - H) with H the response of the dummy node to cpout, since the feedback is a plain wire. On the schematic at tt the cut loop gave 92.3 degrees and the closed loop 95.9.
+- cp_compliance searched for the locked vctrl on the loaded VCO inside its own deck, and then swept the pump with the ring still in the circuit. Its DC sweeps now run in a deck that holds only the V-to-I cell (vco_vtoi) at the vctrl that the shared tuning search finds, which also takes it from 32 to about 36 s with the search. The trim and cp_buffer decks use vco_vtoi too, and one trim simulation at tt went from 72 to 44 s of CPU on the extracted core.
 
 ## Drawn core
 
