@@ -84,12 +84,12 @@ def recorded_table():
 
 
 def main():
-    signoff_table = ROOT / "build/signoff/phaseloop/spec/table.md"
-    if not signoff_table.exists():
-        sys.exit(f"{signoff_table} is missing: make corners runs signoff run first")
     with ThreadPoolExecutor(2) as pool:
         crossings = pool.submit(crossing_table)
         recorded = pool.submit(recorded_table)
+    signoff_table = ROOT / "build/signoff/phaseloop/spec/table.md"
+    if not signoff_table.exists():
+        sys.exit(f"{signoff_table} is missing: make corners runs signoff run first")
     text = ["# Corners and crossings", "",
             "Written by make corners (scripts/corners.py). Do not edit by hand.", "",
             "## Sign-off corners", "",

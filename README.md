@@ -17,9 +17,9 @@ One count of reference delay moves the output by 51/64 of a cycle, so the output
 | Block | File | Contents |
 |---|---|---|
 | bias | circuits/bias.spice | beta multiplier on res_high_po with start-up, ibuf and imin outputs, power-on timer that holds ena low until the bias and the filter precharge have settled |
-| vco | circuits/vco.spice | source-degenerated V-to-I with a current ceiling, five current-starved stages, squaring buffer, pump reference mirror (a fixed share of the V-to-I current plus a copy of imin) |
-| pfd | circuits/pfd.spice | tri-state PFD with reset delay and complementary outputs |
-| charge_pump | circuits/charge_pump.spice | cascoded current-steering pump, unity-gain buffer on the dummy branch, 4-bit DN trim DAC (92% to 107% in 1% steps) |
+| vco | circuits/vco.spice | source-degenerated V-to-I with a current ceiling and the pump reference mirror (a fixed share of the V-to-I current plus a copy of imin) in the leaf cell vco_vtoi, five current-starved stages and a squaring buffer in vco_ring |
+| pfd | circuits/pfd.spice, layout/core.tcl | tri-state PFD with reset delay and complementary outputs, drawn with its UP and DN halves mirrored about the reset logic |
+| charge_pump | circuits/charge_pump.spice, layout/core.tcl | cascoded current-steering pump, unity-gain buffer on the dummy branch, 4-bit DN trim DAC (92% to 107% in 1% steps); both mirrors drawn as common-centroid arrays of 4% units with dummies at the ends |
 | loop_filter | circuits/loop_filter.spice | 17.6 kOhm and 49 pF in series, 2.7 pF across, switched precharge divider to 0.45 vdda |
 | phaseloop | circuits/phaseloop.spice | analog top level, not a listed cell |
 | phase_control | rtl/phase_control.sv, phase_counter.sv, phase_channel.sv | shared 6-bit counter, word register loaded at wrap, L_in = 59 L_out mod 64, compare registered one count ahead, ref = clk320 through the kit's clock gate sky130_fd_sc_hd__dlclkp_1 |
@@ -70,11 +70,11 @@ These runs do not cover:
 
 ## Running it
 
-The tools it needs are ngspice 45, Icarus Verilog 13, GNU make, Python 3 with numpy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means every failure stands in `signoff/pending`, which lists each unmet row with its figure and reason and every part not built yet.
+The tools it needs are ngspice 45, Icarus Verilog 13, Magic, Netgen and KLayout, GNU make, Python 3 with numpy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means every failure stands in `signoff/pending`, which lists each unmet row with its figure and reason and every part not built yet.
 
 ```
-make typ      # builds the logic, then every bench at the typical corner, the whole loop among them
-make check    # what CI runs: the tests, then signoff run on signoff/phaseloop.toml and the pending list
+make typ      # builds the logic and draws the core, then every bench at the typical corner, the whole loop among them
+make check    # what CI runs: the tests, then signoff run on signoff/phaseloop.toml and signoff/core.toml, and the pending list
 ```
 
-`make trim` runs the production trim at 27 C and 1.8 V and prints the code and the offsets before and after. CI runs `.ci/run`, which installs pytest and numpy and calls `make check`.
+`make layout` draws pfd and charge_pump into build/layout with layout/core.tcl and runs their DRC, LVS and extraction. `make trim` runs the production trim at 27 C and 1.8 V and prints the code and the offsets before and after. `make corners` runs the whole sign-off, then each block's shortest bench at the crossings of signoff/crossings.toml and the runs too long for CI, and writes doc/corners.md. CI runs `.ci/run`, which installs pytest and numpy and calls `make check`.
