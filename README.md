@@ -39,33 +39,42 @@ One count of reference delay moves the output by 51/64 of a cycle, so the output
 
 ## Results
 
-Every figure below comes from `signoff run signoff/phaseloop.toml` in `make check` (run by `.ci/run` in a clean clone) on this revision, on schematic netlists with estimated wire loads. No layout is drawn yet. Mismatch rows are 20 fixed-seed samples at tt. Rows that the loop model carries have no figure yet, and `signoff/pending` lists them with the other open parts.
+Every figure below comes from `signoff run` in `make check`, run by `.ci/run` in a clean clone of commit ec5db7c with ../shared beside it (27.7 minutes on 8 cores, SIGNOFF OPEN for signoff/phaseloop.toml and SIGNOFF PASS for signoff/core.toml). The benches of signoff/phaseloop.toml simulate pfd and charge_pump as extracted from their drawn layout (wiring capacitance only) and bias, vco and loop_filter as schematics, with the top level's estimated wire loads between the cells. signoff labels such figures "on the schematic", because the macro's own top level is not drawn. Mismatch rows are 20 fixed-seed samples at tt. Rows that the loop model carries have no figure yet, and `signoff/pending` lists them with the other open parts.
 
 | Row | Specification | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| spo_trimmed (ps) | within 20 | 1.7 | 16.9 | -5.5 |
-| spo_trimmed_mismatch (ps, 20 samples) | within 20 | -3.9 to 2.6 | | |
-| spo_untrimmed (ps) | printed | 9.1 | 22.9 | 1.5 |
-| pump_match (%) | at most 2 | 0.06 | 0.15 | 0.05 |
-| pump_floor (%) | at least 5 | 11.6 | 7.9 | 13.6 |
-| six_cycle_error (ns) | at most 1 | 0.23 | 0.26 | 0.12 |
-| word_step (deg) | at most 1.5 | 0.044 | | |
-| analog_power (mW) | at most 1.5 | 0.31 | | |
-| pump_buffer_stability (deg) | at least 60 | 92 | 90 | 95 |
+| spo_trimmed (ps) | within 20 | 1.7 | 15.3 | -2.1 |
+| spo_trimmed_mismatch (ps, 20 samples) | within 20 | -2.5 to 2.9 | | |
+| spo_untrimmed (ps) | printed | 14.9 | 39.6 | 3.6 |
+| pump_match (%) | at most 2 | 0.047 | 0.064 | 0.051 |
+| pump_floor (%) | at least 5 | 12.2 | 8.2 | 14.2 |
+| six_cycle_error (ns) | at most 1 | 0.24 | 0.24 | 0.13 |
+| word_step (deg) | at most 1.5 | 0.007 | | |
+| analog_power (mW) | at most 1.5 | 0.30 | | |
+| pump_buffer_stability (deg) | at least 60 | 91 | 86 | 93 |
 | bias_start (us) | at most 5 | 0.10 | 0.10 | 0.00 |
-| period_jitter (ps, estimate from .noise) | at most 3, stretch | 7.8, unmet | 6.4, unmet | 8.7, unmet |
-| vco_fmax (MHz, project row) | at most 650 | 557 | 429 | 600 |
-| locked_vctrl (V, project row) | 0.65 to 1.0 | 0.775 | 0.899 | 0.720 |
+| period_jitter (ps, estimate from .noise) | at most 3, stretch | 7.9, unmet | 6.5, unmet | 8.9, unmet |
+| vco_fmax (MHz, project row) | at most 650 | 569 | 434 | 619 |
+| locked_vctrl (V, project row) | 0.65 to 1.0 | 0.765 | 0.891 | 0.712 |
 | pfd_rearm_edges (project row) | exactly 2 | 2 | 2 | 2 |
-| pfd_rearm_delay_ns (ns, project row) | at most 1.5 | 0.28 | 0.43 | 0.21 |
+| pfd_rearm_delay_ns (ns, project row) | at most 1.5 | 0.40 | 0.64 | 0.30 |
 
-The loop_start bench also prints Kvco at lock (1.11, 0.83 and 1.32 GHz/V at tt, ss_cold and ff_hot in the same run). loop_word takes the output phase over four reference cycles centred 8 us after the word change, against a second run of the same deck held at word 0 on another core. Held at word 0, the locked output phase of each reference cycle spread by 0.18 degrees over the last ten cycles. loop_word took 13.5 minutes on two cores (24.8 minutes of CPU), and the whole `.ci/run` took 17 minutes on 8 cores, with one other two-core simulation running beside it.
+The drawn core alone (signoff/core.toml, same run):
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| pump_match on the drawn pump, its reference from real sources (%) | at most 2 | 0.053 | 0.036 | 0.072 |
+| pfd_reset_overlap (ns) | 0.4 to 1.0 | 0.62 | 0.87 | 0.49 |
+| pfd_skew, UP rise minus DN rise (ps) | within 10 | 2.4 | 4.0 | 1.8 |
+| pfd_skew_complement, UPB fall minus DNB fall (ps) | within 10 | 1.6 | 3.2 | 1.1 |
+| DRC (KLayout deck and Magic), LVS | clean | pfd 994 um2 with 84 devices, charge_pump 19,047 um2 with 157 devices | | |
+
+loop_start also prints Kvco at lock (1.14, 0.83 and 1.38 GHz/V at tt, ss_cold and ff_hot) and bias_startup the supply at which ena is released on the 100 us ramp (1.25, 1.52 and 1.01 V). loop_word takes the output phase over four reference cycles centred 8 us after the word change, against a second run of the same deck held at word 0 on another core. Held at word 0, the locked output phase of each reference cycle spread by 0.046 degrees over the last ten cycles. loop_word took 23.8 minutes on two cores (45 minutes of CPU). At ss_cold the trim leaves 1.8 ps at 27 C and 1.8 V, and the DN pulse at the switch gate grows from 15 to 37 ps wider than the UP pulse between the trim conditions and the corner, which is most of the 15.3 ps there. doc/corners.md holds the crossings and the runs too long for CI.
 
 These runs do not cover:
-- a drawn or extracted core (spo_trimmed, spo_trimmed_mismatch and pump_match are specified on it);
+- wire resistance in the drawn cells (extraction is capacitance only), or any drawn wire between the cells and the rest of the macro;
 - the loop model, so phase_margin, lock_time, word_error and model_agreement have no figure;
-- the crossings (ss at 1.62 V and -40 C, ff at 1.62 V and 85 C, R and C against the transistors, sf and fs);
-- mismatch anywhere but the trim at tt, and the word step anywhere but tt;
+- mismatch anywhere but the trim at tt in CI (doc/corners.md has the trim at ss_cold and ff_hot), and the word step anywhere but tt in CI;
 - noise in the time domain, since ngspice's devices are silent in transient.
 
 ## Running it

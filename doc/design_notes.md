@@ -75,6 +75,7 @@ Each design failure met while building the macro, with its cause and fix.
 - The first LVS of charge_pump left the Miller capacitor's top plate open. A 0.28 um via3 is below Magic's 0.32 um minimum and got no cut in the GDS. The vias are now 0.26, 0.28 and 0.32 um (via1 to via3), on 0.5 um pads for metal3's minimum area.
 - via2 may not sit under the MIM's top plate (capm.8), so the dummy net lands on the bottom plate's margin beside it.
 - With 20 um rows some diffusion lay more than 15 um from a tap (LU.2, LU.3). Rows are now 10 um high, with fingers of at most 10 um.
+- With both cells extracted the nominal trimmed offset at ss_cold is 15.3 ps, against 10.1 ps on the schematic, so the 10 ps design target is missed there (`make check` run of commit ec5db7c). The trim leaves 1.8 ps at 27 C and 1.8 V, and the DN pulse at the switch gates is 15 ps wider than the UP pulse there and 37 ps wider at ss_cold, while UP minus DN current moves by only 1 nA. The drift is timing. upb comes through three inverters and dn through a transmission gate and two inverters in pfd_split, so their edges follow the pfet to nfet strength ratio differently over temperature. The cure is UP and DN paths of equal structure to the switch gates, which is not built yet; signoff/pending keeps it under trim_drift.
 
 ## Whole-loop benches
 
@@ -102,16 +103,18 @@ Halving the step moved step_error_deg by 0.044 degrees. At 12.5 ps the largest s
 
 ## Run times in CI
 
-Times of the clean-clone `.ci/run` of the revision that set the 25 ps step (17 minutes in all on 8 cores, with one two-core simulation beside it). CPU times are those that each bench prints. Wall times are from the run folder's files.
+Times of the clean-clone `.ci/run` of commit ec5db7c, with pfd and charge_pump extracted (27.7 minutes in all on 8 cores, against the 45 minute limit; the 30 minute aim is missed). CPU times are those that each bench prints. The trim's mismatch samples run one to a core.
 
 | Bench | Corner | CPU time (s) | Wall time (s) | minutes |
 |---|---|---|---|---|
-| loop_word | tt | 1489 | 813 | 35 |
-| loop_start | tt, ss_cold, ff_hot | 203, 156, 206 | 223, 177, 227 | 30 (default) |
-| trim, one sample | tt, ss_cold, ff_hot | 46, 71, 82 | 53, 82, 94 | 20 |
-| pfd_rearm | tt, ss_cold, ff_hot | 62, 54, 63 | | deck |
-| cp_compliance | tt, ss_cold, ff_hot | 32, 32, 36 | | deck |
-| vco_noise | tt, ss_cold, ff_hot | 23, 18, 26 | | deck |
-| cp_buffer, bias_startup | each corner | 5 at most | | deck |
+| loop_word | tt | 2715 (two runs of about 1360 each) | 1430 | 40 |
+| loop_start | tt, ss_cold, ff_hot | 335, 261, 300 | | 30 (default) |
+| trim, nominal | tt, ss_cold, ff_hot | 58, 86, 100 | | 20 |
+| trim, one mismatch sample | tt | 47 to 58 | | 20 |
+| cp_compliance | tt, ss_cold, ff_hot | 35, 31, 31 | | 30 (default) |
+| pfd_rearm | tt, ss_cold, ff_hot | 92, 83, 101 | | deck |
+| vco_noise | tt, ss_cold, ff_hot | 29, 21, 24 | | deck |
+| cp_buffer, bias_startup | each corner | 2 at most | | deck |
+| signoff/core.toml, whole run | | | under 60 | |
 
-signoff started loop_word about 3 minutes into its run, so loop_word ended the critical path.
+loop_word is the critical path. Each of its two runs takes about 23 minutes of one core, within the 30 minute aim, and their sum of 45 minutes is not. The extracted pump's 157 devices cost about 80% more CPU time per run than the schematic pump (1489 s for both runs before the core was drawn).
