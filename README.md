@@ -69,7 +69,7 @@ The drawn core alone (signoff/core.toml, same run):
 | pfd_skew_complement, UPB fall minus DNB fall (ps) | within 10 | 1.6 | 3.2 | 1.1 |
 | DRC (KLayout deck and Magic), LVS | clean | pfd 994 um2 with 84 devices, charge_pump 19,047 um2 with 157 devices | | |
 
-loop_start also prints Kvco at lock (1.14, 0.83 and 1.38 GHz/V at tt, ss_cold and ff_hot) and bias_startup the supply at which ena is released on the 100 us ramp (1.25, 1.52 and 1.01 V). loop_word takes the output phase over four reference cycles centred 8 us after the word change, against a second run of the same deck held at word 0 on another core. Held at word 0, the locked output phase of each reference cycle spread by 0.046 degrees over the last ten cycles. loop_word took 23.8 minutes on two cores (45 minutes of CPU). At ss_cold the trim leaves 1.8 ps at 27 C and 1.8 V, and the DN pulse at the switch gate grows from 15 to 37 ps wider than the UP pulse between the trim conditions and the corner, which is most of the 15.3 ps there. doc/corners.md, written by make corners on the same circuits (its sign-off table is that of this clean-clone run), holds the crossings and the runs too long for CI. Every row holds at the six crossings but the period_jitter stretch row. Over 20 mismatch samples the trimmed offset spreads from -32 to 56 ps at ss_cold (10 samples outside 20 ps) and from -8.6 to 4.3 ps at ff_hot. The 184 ns step leaves 0.27 and 0.06 degrees at ss_cold and ff_hot, and a start 1 mV off the tuned vctrl leaves 0.64 and 0.15 ns after six cycles at tt.
+loop_start also prints Kvco at lock (1.14, 0.83 and 1.38 GHz/V at tt, ss_cold and ff_hot) and bias_startup the supply at which ena is released on the 100 us ramp (1.25, 1.52 and 1.01 V). loop_word takes the output phase over four reference cycles centred 8 us after the word change, against a second run of the same deck held at word 0 on another core. Held at word 0, the locked output phase of each reference cycle spread by 0.046 degrees over the last ten cycles. loop_word took 23.8 minutes on two cores (45 minutes of CPU). At ss_cold the trim leaves 1.8 ps at 27 C and 1.8 V, and the DN pulse at the switch gate grows from 15 to 37 ps wider than the UP pulse between the trim conditions and the corner, which is most of the 15.3 ps there. doc/corners.md, written by make corners on the same circuits (its sign-off table is that of this clean-clone run), holds the crossings and the runs too long for CI. At the six crossings every row that the shortest benches judge holds, except the period_jitter stretch row. Over 20 mismatch samples the trimmed offset spreads from -32 to 56 ps at ss_cold (10 samples outside 20 ps) and from -8.6 to 4.3 ps at ff_hot. The 184 ns step leaves 0.27 and 0.06 degrees at ss_cold and ff_hot, and a start 1 mV off the tuned vctrl leaves 0.64 and 0.15 ns after six cycles at tt.
 
 These runs do not cover:
 - wire resistance in the drawn cells (extraction is capacitance only), or any drawn wire between the cells and the rest of the macro;
