@@ -101,6 +101,15 @@ loop_word at tt was run at the 25 ps largest step of the benches and once more, 
 
 Halving the step moved step_error_deg by 0.044 degrees. At 12.5 ps the largest step sets about 94% of the steps, so the time grid, and with it the integration error, repeats almost exactly from one reference cycle to the next, and the spread of the locked phase nearly vanishes. Every run here shared the machine with other simulations, so CPU and wall times vary by about 10% from run to run.
 
+With pfd and charge_pump extracted (commit ec5db7c), the CI run at 25 ps and one run at 12.5 ps outside CI (the same command, on a copy with MAX_STEP halved) gave:
+
+| Largest step | step_error_deg | locked_spread_deg | analog_mw | CPU time (s) | Wall time (s) |
+|---|---|---|---|---|---|
+| 25 ps (CI) | 0.0071 | 0.046 | 0.3036 | 2715 | 1430 |
+| 12.5 ps | 0.0026 | 0.0026 | 0.3034 | 3826 | 2622 |
+
+Halving the step moved step_error_deg by 0.0045 degrees. The 12.5 ps run shared the machine with make corners, so its times are long.
+
 ## Run times in CI
 
 Times of the clean-clone `.ci/run` of commit ec5db7c, with pfd and charge_pump extracted (27.7 minutes in all on 8 cores, against the 45 minute limit; the 30 minute aim is missed). CPU times are those that each bench prints. The trim's mismatch samples run one to a core.
