@@ -78,9 +78,8 @@ rhold hold cpout 1k $ 10 uA of pump current moves cpout by 10 mV only
 
 .options method=trap
 
-* The power-on detector in bias has hysteresis, and some operating points
-* of this deck failed to converge until its output was started high, as
-* after a power-up.
+* The power-on detector's output starts high as after a power-up, so the
+* operating point never has to pick a side of its hysteresis.
 .ic v(xbias.ready)={vdd}
 .control
 save v(ref) v(up) v(dn) v(vccd)

@@ -23,10 +23,9 @@ OUTPUT_NS = REFERENCE_NS / 51
 # are latches at the operating point, and it once found DN on, which pulled
 # vctrl 100 mV down before the first edge, so .ic clears qup and qdn. Their
 # complements inside the flops are left free, because those nets are renamed
-# once the core is extracted (xup.qb becomes xup_qb). The power-on detector
-# in bias has hysteresis, and without a start for its output the operating
-# point failed gmin and source stepping and the event loop with the logic
-# never settled, so .ic sets ready as after a power-up.
+# once the core is extracted (xup.qb becomes xup_qb). The power-on
+# detector's output, ready, starts high as after a power-up, so the
+# operating point never has to pick a side of the detector's hysteresis.
 DECK = """* whole loop: {title}
 {header}
 {netlist}

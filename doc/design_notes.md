@@ -87,7 +87,7 @@ Each design failure met while building the macro, with its cause and fix.
 - The PFD's flops are latches at the operating point, and in one ff_hot start the operating point found DN on, which pulled vctrl 100 mV down before the first edge and stopped fb. The whole-loop decks now set both flops off with .ic, and rst_n, which also clears the divider's last flop, is low at the operating point.
 - word_step missed at 1.71 degrees in the first cut, and the figure measured the integration. The ring's period followed the step sequence, and at trtol 7 and a 50 ps largest step the locked output phase moved by about +-1.6 degrees from one reference cycle to the next. We ran the loop_start deck at tt for 3.2 us with only the options changed and fitted a cubic to the output phase of each reference cycle from the fifth on. The residue was 2.6 degrees peak to peak at trtol 7, 0.79 at trtol 1 and 0.32 at reltol 1e-4, for 1.0, 1.6 and 1.8 times the CPU time (189 s at trtol 7). The tuning search and the loop now run at reltol 1e-4 with trtol 7 and a 25 ps largest step. In loop_word at tt the 25 ps step cost about the same CPU time as 50 ps and brought the spread of the locked phase over ten reference cycles from 0.28 to 0.18 degrees (see the convergence table below). KLU saved 7% of the time and left the figures alike, and it is not used.
 - After an aligned start the word 0 phase still settled by about 1.2 degrees over the first 2 us, since the probes set the VCO in the loop only to within 40 ppm before the first edge. loop_word now runs a second copy of its deck held at word 0 on another core and takes the step against it over the same four reference cycles. The word bits of both decks keep the same breakpoints, so both take the same time steps up to the change (0.001 degree apart one cycle before it).
-- With the new power-on detector in bias, the whole-loop probe's operating point failed gmin and source stepping, fell back to a pseudo-transient, and the analog and event-driven solutions never agreed, so loop_word spent 21 minutes in its first probe. The detector has hysteresis, so its output has two consistent states at full supply. The whole-loop decks now set ready to vdda with .ic, as after a power-up.
+- With the new power-on detector in bias, the whole-loop probe's operating point failed gmin and source stepping, fell back to a pseudo-transient, and the analog and event-driven solutions never agreed, so loop_word spent 21 minutes in its first probe. The detector has hysteresis, so its output has two consistent states at full supply. The whole-loop decks, the tuning search and pfd_rearm set ready to vdda with .ic, as after a power-up. That detector was taken out again (see Bias, VCO and loop filter), and the .ic stays, since the present detector has hysteresis too.
 
 ## Convergence of the whole-loop figures
 
