@@ -112,7 +112,7 @@ Halving the step moved step_error_deg by 0.0045 degrees. The 12.5 ps run shared 
 
 ## Run times in CI
 
-Times of the clean-clone `.ci/run` of commit ec5db7c, with pfd and charge_pump extracted (27.7 minutes in all on 8 cores, against the 45 minute limit; the 30 minute aim is missed). CPU times are those that each bench prints. The trim's mismatch samples run one to a core.
+Times of the clean-clone `.ci/run` of commit ec5db7c, with pfd and charge_pump extracted (27.7 minutes in all on 8 cores, within the 45 minute limit and the 30 minute aim). CPU times are those that each bench prints. The trim's mismatch samples run one to a core.
 
 | Bench | Corner | CPU time (s) | Wall time (s) | minutes |
 |---|---|---|---|---|
