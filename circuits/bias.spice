@@ -20,16 +20,36 @@ XMS3 pg su vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 XMP3 ibuf pg vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 1:1, 5 uA
 XMP4 imin pg vdda vdda sky130_fd_pr__pfet_01v8 w=1.1 l=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 1 uA, narrow-width effect included
 
-* power-on delay
-XMP5 por pg vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.4 uA into the timing cap
-XCP por vssa sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, about 1.6 us to the detector threshold at tt
-XMD1 det por ds vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ threshold two Vgs, so ready needs vdda above them
-XMD2 ds ds vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second Vgs of the threshold
-XMD4 ds ready vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hysteresis, snaps ready high on a slow ramp
-XMD3 det vssa vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak load, under 1 uA
-XCD det vdda sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds det up while the supply ramps below the pfet threshold
-XMI1 ready det vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
-XMI2 ready det vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
+* power-on timer
+* The timing cap hangs from vdda, so tmr follows a ramp up and a bias copy drains it. At DC tmr has only
+* that nfet to ground and sits at 0, which is the timer's expired state.
+XMT0 tmr ng vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of XMN1, about 1.2 uA out of the timing cap
+XCP tmr vdda sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, about 1.5 us from full supply to the inverter threshold at tt
+XMT1 tmrb tmr vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XMT2 tmrb tmr vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
+
+* supply detector
+* XMDC copies half the current of the R branch into the pfet mirror, and XMDB, 16 units over Rs, sinks
+* what its Vgs difference allows. det rises once vdda = Vgs + 2 (R/Rs) dVgs, where the falling Vgs and
+* the rising dVgs nearly cancel over temperature.
+XRD vdda sa vssa sky130_fd_pr__res_high_po w=0.35 l=600 $ R, 600 kOhm, 1.3 uA at the trip and 2 uA at 1.8 V
+XMDA sa sa vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=0.58 as=1.16 pd=4.29 ps=8.58 $ two units in one row, near weak inversion
+XMDC sc sa vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, half of XMDA
+XMPD sc sc vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short, for headroom at ss_cold
+XMPM det sc vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMPD
+XMDB det sa sdeg vssa sky130_fd_pr__nfet_01v8 w=4 l=1 m=16 ad=0.58 as=0.6525 pd=4.29 ps=4.82625 $ 16 units in one folded row, ln 16 of dVgs at the trip
+XRS sdeg vssa vssa sky130_fd_pr__res_high_po w=0.35 l=155 $ Rs, same width as R so the ratio holds over corners; sets the trip near 1.35 V
+
+* ready
+* Every weak node of the detector and timer is low in the ready state. gmin stepping pulls weak nodes to
+* ground, so it starts from ready and never turns the pump off and on again, which stopped the pump
+* benches' DC sweeps with a detector whose outputs started from not ready.
+XMX x det xm vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls x down once det is above a Vgs
+XMY xm tmrb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ and the timer has run out
+XMW x vssa vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak load, under 1 uA
+XCD x vdda sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds x up while the supply ramps below the pfet threshold
+XMI1 ready x vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XMI2 ready x vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
 
 * ena = en and ready
 XMA1 enab en mid vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND stack, double width
