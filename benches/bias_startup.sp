@@ -109,7 +109,8 @@ print release_v
 
 * supply where ena falls again, on a ramp down at the slow ramp's rate
 alter von4 dc = 1
-tran 5n 130u 0 20n
+* ena falls within 40 us at every corner and crossing
+tran 5n 70u 0 20n
 meas tran drop_v find v(vdda4) when v(ena4)=0.5*v(vdda4) fall=1 from=5u
 let hysteresis_mv = 1000*(tran1.release_v - drop_v)
 print drop_v hysteresis_mv
