@@ -40,7 +40,7 @@ Each design failure met while building the macro, with its cause and fix.
 - A threshold of one Vgs plus a drop taken from the beta multiplier's own current could not work. The bias reaches its current only between 1.3 and 1.4 V of supply (81% of it at 1.3 V at ss_cold), while a resistor branch into an nfet diode conducts from one Vgs. In a DC sweep of the bias alone at ss_cold, a 520 kOhm branch carried 0.28 uA at 0.8 V against 0.3 nA in the bias copy, and it stayed ahead all the way to 2 V, so the comparison read a high supply from 0.8 V on. A reference taken from the bias also reads zero before the bias starts, which looks like a high supply too. The detector therefore has a reference of its own, one resistor branch against a degenerated 16:1 pair.
 - The first cut of that detector took det high as ready, held it low through an inverter on a grounded timing cap until the timer ran out, and buffered it with two inverters. It released ena at 1.35 to 1.39 V, but cp_compliance at tt read pump_match 15.0%, with dynamic gmin stepping failing at 86 of its 184 operating points and source stepping at 24, in 328 s of CPU against 97 s (`signoff sim signoff/phaseloop.toml cp_compliance --corner tt`). The old detector, or none, also needs gmin stepping at every point, but every one of them completes. gmin stepping pulls the weak nodes to ground, and there the timer read as running and det as below the trip, so ena started low and the pump was switched on partway through the stepping. The old det sat low when ready, so it never showed this. The timing cap now hangs from vdda and a bias copy drains it, so tmr is 0 once the timer has run out, and det pulls x down through an nfet, with x driving the ready inverter. Every weak node is then low in the ready state. The resistor-branch detector above most likely failed the same way, since its det was pulled up by a pfet mirror whose gate gmin pulls low.
 - In that first cut ena rose with the supply in the first 0.5 us of the fast ramp at ss_cold, and bias_startup read precharge_error_fast_pct = -99.9, because below about 0.8 V no device conducts and the nodes of the inverter chain split the supply by their capacitances. x is now held up by 0.2 pF to vdda, as the old det was. ena still reaches 0.161 V at 0.79 V of supply there, against the 0.162 V at which the bench takes ena as rising, exactly as with the old detector. That comes from the gate of the filter's precharge pfet and the output stage, which the detector does not change.
-- Hysteresis taken as extra current in the detector's pfet mirror moved the falling trip far too much (down to 1.0 V at tt with an eighth of the mirror current), and a long 0.5/4 pfet gave 2 to 60 mV over tt, ss_cold and ff_hot. Near the trip the two currents of the detector differ by only about 0.4 uA per volt of supply. The hysteresis now comes from a pfet that shorts the top 45 kOhm of R once ready, which gives 34 to 41 mV at every corner and crossing in DC sweeps of the bias up and down. bias_startup also ramps the supply down at the slow ramp's rate in a second transient and prints drop_v, where ena falls again. It is 1.243 to 1.299 V over the corners and crossings, 79 to 95 mV below the release, since on a ramp the weak load of x adds its own delay.
+- Hysteresis taken as extra current in the detector's pfet mirror moved the falling trip far too much (down to 1.0 V at tt with an eighth of the mirror current), and a long 0.5/4 pfet gave 2 to 60 mV over tt, ss_cold and ff_hot. Near the trip the difference of the detector's two currents grows only slowly with the supply, so a small added current moves the trip a long way. The hysteresis now comes from a pfet that shorts the top 45 kOhm of R once ready, which gives 34 to 41 mV at every corner and crossing in DC sweeps of the bias up and down. bias_startup also ramps the supply down at the slow ramp's rate in a second transient and prints drop_v, where ena falls again. It is 1.243 to 1.299 V over the corners and crossings, 79 to 95 mV below the release, since on a ramp the weak load of x adds its own delay.
 - With these changes the detector releases ena on the 100 us ramp at 1.337 to 1.378 V over tt, ss_cold, ff_hot and the six crossings of signoff/crossings.toml (`signoff sim signoff/phaseloop.toml bias_startup --corner X`, and signoff/crossings.toml for the crossings). Its trip is Vgs + 2 (R/Rs) dVgs, where the falling Vgs and the rising dVgs nearly cancel over temperature. It adds 4.1 uA at tt (3.0 and 5.3 uA at ss_cold and ff_hot), and the bias reaches 93% of its current at ss_cold by the time ena rises.
 
 ## PFD and charge pump
