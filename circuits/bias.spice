@@ -23,8 +23,8 @@ XMP4 imin pg vdda vdda sky130_fd_pr__pfet_01v8 w=1.1 l=1 ad=0.319 as=0.319 pd=2.
 * power-on timer
 * The timing cap hangs from vdda, so tmr follows a ramp up and a bias copy drains it. At DC tmr has only
 * that nfet to ground and sits at 0, which is the timer's expired state.
-XMT0 tmr ng vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of XMN1, about 1.2 uA out of the timing cap
-XCP tmr vdda sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, about 1.5 us from full supply to the inverter threshold at tt
+XMT0 tmr ng vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of XMN1, about 1.1 uA out of the timing cap
+XCP tmr vdda sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, about 1.7 us from full supply to the inverter threshold at tt
 XMT1 tmrb tmr vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 XMT2 tmrb tmr vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
 
