@@ -35,7 +35,7 @@ XMT2 tmrb tmr vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 * trip by about 40 mV. Both trips stay near 1.3 V, so above them only the ready state exists.
 XRH vdda rtap vssa sky130_fd_pr__res_high_po w=0.35 l=45 $ top 45 kOhm of R, sets the hysteresis
 XRD rtap sa vssa sky130_fd_pr__res_high_po w=0.35 l=555 $ R = 600 kOhm in all, 1.3 uA at the trip and 2 uA at 1.8 V
-XMH rtap x vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ a few kOhm against the 45 kOhm it shorts
+XMH rtap x vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kOhm against the 45 kOhm it shorts
 XMDA sa sa vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=0.58 as=1.16 pd=4.29 ps=8.58 $ two units in one row, near weak inversion
 XMDC sc sa vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, half of XMDA
 XMPD sc sc vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short, for headroom at ss_cold

@@ -34,7 +34,7 @@ Each design failure met while building the macro, with its cause and fix.
 - A 0.42/20 pfet falls in a model bin with a negative Pclm at ss, which stops ngspice. It is now 0.5/16.
 - The first power-on detector came out of the DC operating point half switched (ena at 0.82 V), so the whole loop started with the precharge partly on and lost 1.3 ns in six cycles. The operating point now gives ena = en.
 - Noise referred to vctrl through the rolled-off bias lines grows without limit at high frequency in vco_noise. The bench divides the output noise by the low-frequency gain instead.
-- The power-on detector releases ena on the 100 us ramp at 1.01 V (ff at 1.62 V and 85 C) to 1.52 V (ss_cold), because two stacked Vgs against a weak load switch softly and fall steeply with temperature. A detector that compares two equal resistor branches, one into a unit nfet diode and one into 24 units over a degeneration resistor, balances at vdda = Vgs + (R1/Rs) dVgs, where the falling Vgs and the rising dVgs nearly cancel over temperature. With a matched pair tripping at that point (about 90 mV of hysteresis) it released ena at 1.26 to 1.37 V over every corner and crossing in bias_startup, for about 11 uA more bias current, and its timer needed a 1/2 charging pfet to keep the fast-ramp precharge. Beside the pump, though, the DC sweeps of cp_compliance failed gmin and source stepping at most points, and at tt and ss_cold one point landed on a wrong solution (pump_match read 15%). Nodesets on the detector's nodes mended tt but not ss_cold, and the whole-loop probe hung in its operating point until ready was set by .ic. The detector was taken out again, and the release stays open in signoff/pending.
+- The power-on detector releases ena on the 100 us ramp at 1.01 V (ff at 1.62 V and 85 C) to 1.52 V (ss_cold), because two stacked Vgs against a weak load switch softly and fall steeply with temperature. A detector that compares two equal resistor branches, one into a unit nfet diode and one into 24 units over a degeneration resistor, balances at vdda = Vgs + (R1/Rs) dVgs, where the falling Vgs and the rising dVgs nearly cancel over temperature. With a matched pair tripping at that point (about 90 mV of hysteresis) it released ena at 1.26 to 1.37 V over every corner and crossing in bias_startup, for about 11 uA more bias current, and its timer needed a 1/2 charging pfet to keep the fast-ramp precharge. Beside the pump, though, the DC sweeps of cp_compliance failed gmin and source stepping at most points, and at tt and ss_cold one point landed on a wrong solution (pump_match read 15%). Nodesets on the detector's nodes mended tt but not ss_cold, and the whole-loop probe hung in its operating point until ready was set by .ic. The detector was taken out again.
 - Released at 1.25 V at ss_cold, the precharge pfet of the filter saw too little gate drive and the slow-ramp precharge error reached -4.4%. It is now w = 200 at l = 0.5, which also helps the present detector at its lowest release. At w = 300 its gate coupling lifted ena to 10% of a 0.54 V supply.
 - bias_startup printed a settle time of 0.00045 us at ff_1v62_85, which signoff takes as missing a prefix. Settle times are rounded to the bench's 10 ns.
 - A threshold of one Vgs plus a drop taken from the beta multiplier's own current could not work. The bias reaches its current only between 1.3 and 1.4 V of supply (81% of it at 1.3 V at ss_cold), while a resistor branch into an nfet diode conducts from one Vgs. In a DC sweep of the bias alone at ss_cold, a 520 kOhm branch carried 0.28 uA at 0.8 V against 0.3 nA in the bias copy, and it stayed ahead all the way to 2 V, so the comparison read a high supply from 0.8 V on. A reference taken from the bias also reads zero before the bias starts, which looks like a high supply too. The detector therefore has a reference of its own, one resistor branch against a degenerated 16:1 pair.
@@ -92,7 +92,7 @@ Each design failure met while building the macro, with its cause and fix.
 - The PFD's flops are latches at the operating point, and in one ff_hot start the operating point found DN on, which pulled vctrl 100 mV down before the first edge and stopped fb. The whole-loop decks now set both flops off with .ic, and rst_n, which also clears the divider's last flop, is low at the operating point.
 - word_step missed at 1.71 degrees in the first cut, and the figure measured the integration. The ring's period followed the step sequence, and at trtol 7 and a 50 ps largest step the locked output phase moved by about +-1.6 degrees from one reference cycle to the next. We ran the loop_start deck at tt for 3.2 us with only the options changed and fitted a cubic to the output phase of each reference cycle from the fifth on. The residue was 2.6 degrees peak to peak at trtol 7, 0.79 at trtol 1 and 0.32 at reltol 1e-4, for 1.0, 1.6 and 1.8 times the CPU time (189 s at trtol 7). The tuning search and the loop now run at reltol 1e-4 with trtol 7 and a 25 ps largest step. In loop_word at tt the 25 ps step cost about the same CPU time as 50 ps and brought the spread of the locked phase over ten reference cycles from 0.28 to 0.18 degrees (see the convergence table below). KLU saved 7% of the time and left the figures alike, and it is not used.
 - After an aligned start the word 0 phase still settled by about 1.2 degrees over the first 2 us, since the probes set the VCO in the loop only to within 40 ppm before the first edge. loop_word now runs a second copy of its deck held at word 0 on another core and takes the step against it over the same four reference cycles. The word bits of both decks keep the same breakpoints, so both take the same time steps up to the change (0.001 degree apart one cycle before it).
-- With the new power-on detector in bias, the whole-loop probe's operating point failed gmin and source stepping, fell back to a pseudo-transient, and the analog and event-driven solutions never agreed, so loop_word spent 21 minutes in its first probe. The detector has hysteresis, so its output has two consistent states at full supply. The whole-loop decks, the tuning search and pfd_rearm set ready to vdda with .ic, as after a power-up. That detector was taken out again (see Bias, VCO and loop filter), and the .ic stays, since the present detector has hysteresis too.
+- With the new power-on detector in bias, the whole-loop probe's operating point failed gmin and source stepping, fell back to a pseudo-transient, and the analog and event-driven solutions never agreed, so loop_word spent 21 minutes in its first probe. The detector has hysteresis, so its output has two consistent states at full supply. The whole-loop decks, the tuning search and pfd_rearm set ready to vdda with .ic, as after a power-up. That detector was taken out again (see Bias, VCO and loop filter). The present detector leaves ready high as the only state at full supply, and a loop_start probe at tt converged without the .ic with its edges within 7 ps, but the .ic stays, since the detector has hysteresis.
 
 ## Convergence of the whole-loop figures
 
