@@ -53,6 +53,13 @@ XMPUPC yup vbp xup vdda sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.5
 XMSUP cpout upb yup vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ minimum L has the lowest threshold, so the least drop at 1.1 V
 XMSUPD dummy up yup vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the output switch
 
+* Gate loads, so that up, upb, dn and dnb each carry one UP and one DN
+* switch gate and both splits of the pfd see the same load.
+XMLUP vssa up vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as a DN switch
+XMLUPB vssa upb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as a DN switch
+XMLDN vdda dn vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as an UP switch
+XMLDNB vdda dnb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as an UP switch
+
 * DN source, 92% plus binary trim segments
 XMNDN xdn iref vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=23 mult=23 $ 23 units
 XMNT3 xt3 iref vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2 $ 8%, two units

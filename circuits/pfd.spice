@@ -57,14 +57,27 @@ X4 clk master q qb vdda vssa pfd_aoi21
 X5 rst qb q vdda vssa pfd_nor2
 .ends
 
-* Complementary outputs. The true side passes a transmission gate in place
-* of one inverter, and a weak latch pulls both crossings together.
+* Gate load only, on the complement side's first node.
+.subckt pfd_load a vdda vssa
+XMP vdda a vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the drive pfet, slows a1 by one inverter's delay
+XMN vssa a vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as the drive nfet
+.ends
+
+* Complementary outputs, from inverters only. The true side has one
+* inverter more than the complement side, and a1 carries a drive's gate
+* load, so that both sides have the same mean delay of a rising and a
+* falling edge. The UP pump takes its charge from the true side's rising
+* edge to the complement side's rising edge, and the DN pump from the
+* complement side's falling edge to the true side's falling edge, so only
+* that mean delay sets UP against DN. The weak latch pulls both crossings
+* together.
 .subckt pfd_split q out outb vdda vssa
 X1 q a1 vdda vssa pfd_inv
+XL a1 vdda vssa pfd_load
 X2 a1 a2 vdda vssa pfd_inv
 X3 a2 outb vdda vssa pfd_drive
-XMTN q vdda b1 vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ always on, matches one inverter
-XMTP q vssa b1 vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ always on, matches one inverter
+X8 q c1 vdda vssa pfd_inv
+X9 c1 b1 vdda vssa pfd_inv
 X4 b1 b2 vdda vssa pfd_inv
 X5 b2 out vdda vssa pfd_drive
 X6 a2 b2 vdda vssa pfd_keep

@@ -34,6 +34,10 @@ proc drive {p a y} { inv $p $a $y 6 3 }
 proc keep {p a y} { inv $p $a $y 1.26 1.26 0.5 }
 proc slow {p a y} { inv $p $a $y 0.84 0.42 0.25 }
 
+proc gate_load {p a} {
+    pair [list $p/mp p 6 0.15 vdda $a vdda] [list $p/mn n 3 0.15 vssa $a vssa]
+}
+
 # nfets with vssa on the drain side are drawn the other way round
 proc nor2 {p a b y} {
     pair [list $p/mpa p 6 0.15 $p/mid $a vdda] [list $p/mna n 1.5 0.15 vssa $a $y]
@@ -68,9 +72,10 @@ proc output_stage {p q out outb} {
     keep $p/x7 $p/b2 $p/a2
     inv $p/x2 $p/a1 $p/a2
     inv $p/x4 $p/b1 $p/b2
+    gate_load $p/xl $p/a1
     inv $p/x1 $q $p/a1
-    fet $p/mtn n 1.5 0.15 $q vdda $p/b1
-    fet $p/mtp p 3 0.15 $q vssa $p/b1
+    inv $p/x9 $p/c1 $p/b1
+    inv $p/x8 $q $p/c1
 }
 
 # Placement
@@ -328,6 +333,7 @@ set pump_size {
     mbpn {2 2}         mbpx {1.8 4}       mbpc {2.5 0.5}
     mprefc {10 0.5}    mpupc {10 0.5}
     msup {4 0.15}      msupd {4 0.15}     msdn {1 0.15}     msdnd {1 0.15}
+    mlup {1 0.15}      mlupb {1 0.15}     mldn {4 0.15}     mldnb {4 0.15}
     mst0 {0.5 0.15}    mst1 {0.5 0.15}    mst2 {0.5 0.15}   mst3 {1 0.15}
     mtn {4 2}          mtp {8 2}          mload {8 2}
     mn1 {20 0.5}       mn2 {20 0.5}       mp3 {8 0.5}       mp4 {8 0.5}
@@ -432,6 +438,10 @@ proc pump_slots {} {
     dev msdnd n dummy dnb ydn
     dev msup p cpout upb yup
     dev msupd p dummy up yup
+    dev mldn p vdda dn vdda
+    dev mldnb p vdda dnb vdda
+    dev mlup n vssa up vssa
+    dev mlupb n vssa upb vssa
 
     dev mpupc p yup vbp xup
     array_row p {ref 8 up 8} {} $::pfet_units pgate
