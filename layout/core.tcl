@@ -433,15 +433,16 @@ proc pump_slots {} {
     dev mst0 n xdn trim0 xt0
     dev mndnc n ydn vbn xdn
 
-    # UP and DN switches and their twins side by side, gates alike
+    # UP and DN switches and their twins side by side, each gate net over
+    # two neighbouring slots with its load
+    dev mldn p vdda dn vdda
     dev msdn n cpout dn ydn
     dev msdnd n dummy dnb ydn
+    dev mldnb p vdda dnb vdda
+    dev mlupb n vssa upb vssa
     dev msup p cpout upb yup
     dev msupd p dummy up yup
-    dev mldn p vdda dn vdda
-    dev mldnb p vdda dnb vdda
     dev mlup n vssa up vssa
-    dev mlupb n vssa upb vssa
 
     dev mpupc p yup vbp xup
     array_row p {ref 8 up 8} {} $::pfet_units pgate
