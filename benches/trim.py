@@ -123,16 +123,18 @@ class Core:
         self.runs += 1
         name = f"trim_{self.runs:02d}_code{code}.txt"
         self.session.send([f"tran 10p {STOP * 1e9:.3f}n 0 50p",
-                           f"wrdata {name} i(vammeter) i(viref) v(up) v(dn) v(upb) v(cpout) v(xpump.dummy)",
+                           f"wrdata {name} i(vammeter) i(viref) v(up) v(dn) v(upb) v(dnb) v(cpout) v(xpump.dummy)",
                            "destroy all"])
         path = self.session.folder / name
         charge = trim.cycle_charge(path, "i(vammeter)", START, PERIOD, CYCLES)
         icp = trim.cycle_charge(path, "i(viref)", START, PERIOD, CYCLES) / PERIOD
-        data = read_wrdata(path, ["time", "v(up)", "v(dn)", "v(upb)", "v(cpout)", "v(xpump.dummy)"])
+        data = read_wrdata(path, ["time", "v(up)", "v(dn)", "v(upb)", "v(dnb)", "v(cpout)", "v(xpump.dummy)"])
         level = vdd / 2
         both_high = trim.overlap(data["time"], data["v(up)"], data["v(dn)"], level, START, STOP) / CYCLES
-        up_width = trim.time_below(data["time"], data["v(upb)"], level, START, STOP) / CYCLES
-        dn_width = trim.time_above(data["time"], data["v(dn)"], level, START, STOP) / CYCLES
+        # Each pump's charge runs from its dummy switch turning off to its output switch turning
+        # off, so its window is the time with out high and outb low in its own split.
+        up_width = trim.overlap(data["time"], data["v(up)"], vdd - data["v(upb)"], level, START, STOP) / CYCLES
+        dn_width = trim.overlap(data["time"], data["v(dn)"], vdd - data["v(dnb)"], level, START, STOP) / CYCLES
         # dummy branch against cpout while both currents sit in it, before the next edge
         quiet = PERIOD - 10e-9
         dummy = trim.charge_per_cycle(data["time"], data["v(xpump.dummy)"] - data["v(cpout)"], START, quiet, 1) / quiet
