@@ -191,12 +191,15 @@ yet and the case stands in ``signoff/pending``.
      - vbp from a cascode replica on a triode pfet, so the UP units keep
        75 mV or more at ss_cold; UP cascodes short and narrow and UP switches
        4/0.15 against the charge that the switch pair's threshold mismatch
-       moves at every steer. UP and DN paths in the PFD are still of unequal
-       structure (three inverters against a transmission gate and two).
-     - trim prints the UP and DN widths, UP minus DN and the dummy offset at
-       the trim conditions and at the corner, on the extracted core in CI;
-       the 20-sample runs at ss_cold and ff_hot in make corners. The
-       ss_cold target over mismatch is not met and stands in
+       moves at every steer. Both sides of each PFD output split are built
+       from inverters, with equal mean delay, and each of up, upb, dn and
+       dnb carries one UP and one DN switch gate. The nominal trimmed
+       offset is 1.1, 5.4 and 3.8 ps at tt, ss_cold and ff_hot.
+     - trim prints each pump's charge window, UP minus DN and the dummy
+       offset at the trim conditions and at the corner, on the extracted
+       core in CI, and make corners runs 20 samples at ss_cold and ff_hot.
+       Over mismatch at ss_cold the DN switch pair leaves triode and the
+       target is missed after three attempts, so it stands in
        signoff/pending.
    * - C7
      - minor
