@@ -4,7 +4,12 @@
 * supplies through a small source resistance
 V1 vs1 0 pwl(0 0 1u 0 {1u+tramp_fast} {vdd})
 R1 vs1 vdda1 1
-V2 vs2 0 pwl(0 0 1u 0 {1u+tramp_slow} {vdd})
+* The slow-ramp copy also gives the falling trip in the second transient, so that release and drop
+* come from the same devices under mismatch. Its ramps reuse the breakpoints of the fast ramp.
+Vshape2 shape2 0 pwl(0 0 1u 0 {1u+tramp_slow} 1)
+Vshape4 shape4 0 pwl(0 0 1u 0 {1u+tramp_fast} 1 {1u+tramp_slow} 0)
+Von4 on4 0 0
+B2 vs2 0 v = {vdd}*(v(shape2)*(1 - v(on4)) + v(shape4)*v(on4))
 R2 vs2 vdda2 1
 V3 vs3 0 {vdd}
 R3 vs3 vdda3 1
@@ -28,21 +33,6 @@ Xdm2 dm2 dm2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xf2 vdda2 0 vctrl2 ena2 loop_filter
 Cena2 ena2 0 1p
 
-* falling supply, for the hysteresis of the release
-* The supply stays at 0 until the second transient below, so that this copy adds nothing to the first
-* one's time steps. Its ramp reuses the breakpoints of the two ramps above.
-Vshape4 shape4 0 pwl(0 0 1u 0 {1u+tramp_fast} 1 {1u+tramp_slow} 0)
-Von4 on4 0 0
-B4 vs4 0 v = {vdd}*v(shape4)*v(on4)
-R4 vs4 vdda4 1
-Xb4 vdda4 0 vdda4 ibuf4 imin4 ena4 bias
-Vb4 ibuf4 db4 0
-Xdb4 db4 db4 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Vm4 imin4 dm4 0
-Xdm4 dm4 dm4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xf4 vdda4 0 vctrl4 ena4 loop_filter
-Cena4 ena4 0 1p
-
 * steady supply, for the operating point and the enable path
 Ven3 enable3 0 pwl(0 {vdd} 110u {vdd} 110.1u 0 115u 0 115.1u {vdd})
 Ren3 enable3 en3 1k
@@ -55,7 +45,7 @@ Xf3 vdda3 0 vctrl3 ena3 loop_filter
 Cena3 ena3 0 1p
 
 .control
-save v(vdda4) v(ena4) v(vs3) v(en3) v(ena3) i(vb3) i(vm3) v(vdda1) v(vdda2) v(ena1) v(ena2) v(vctrl1) v(vctrl2) v(xf1.zero) v(xf2.zero) i(vb1) i(vb2) i(vm1) i(vm2)
+save v(vs3) v(en3) v(ena3) i(vb3) i(vm3) v(vdda1) v(vdda2) v(ena1) v(ena2) v(vctrl1) v(vctrl2) v(xf1.zero) v(xf2.zero) i(vb1) i(vb2) i(vm1) i(vm2)
 op
 let ena_op_v = v(ena3)
 let ibuf_ua = i(vb3)*1e6
@@ -111,7 +101,7 @@ print release_v
 alter von4 dc = 1
 * ena falls within 40 us at every corner and crossing
 tran 5n 70u 0 20n
-meas tran drop_v find v(vdda4) when v(ena4)=0.5*v(vdda4) fall=1 from=5u
+meas tran drop_v find v(vdda2) when v(ena2)=0.5*v(vdda2) fall=1 from=5u
 let hysteresis_mv = 1000*(tran1.release_v - drop_v)
 print drop_v hysteresis_mv
 * CPU time of the analyses

@@ -29,19 +29,21 @@ XMT1 tmrb tmr vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XMT2 tmrb tmr vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
 
 * supply detector
-* XMDC copies half the current of the R branch into the pfet mirror, and XMDB, 16 units over Rs, sinks
+* XMDC copies half the current of the R branch into the pfet mirror, and XMDB, eight units over Rs, sinks
 * what its Vgs difference allows. det rises once vdda = Vgs + 2 (R/Rs) dVgs, where the falling Vgs and
 * the rising dVgs nearly cancel over temperature. Once ready, XMH shorts the top of R, which lowers the
 * trip by about 40 mV. Both trips stay near 1.3 V, so above them only the ready state exists.
+* A mirror ratio error moves the trip by about 0.75 V per unit, because it scales the PTAT current at
+* the balance directly, so both mirrors are large devices (about 10 mV of trip per 1 mV of pfet threshold).
 XRH vdda rtap vssa sky130_fd_pr__res_high_po w=0.35 l=45 $ top 45 kOhm of R, sets the hysteresis
 XRD rtap sa vssa sky130_fd_pr__res_high_po w=0.35 l=555 $ R = 600 kOhm in all, 1.3 uA at the trip and 2 uA at 1.8 V
 XMH rtap x vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kOhm against the 45 kOhm it shorts
-XMDA sa sa vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=0.58 as=1.16 pd=4.29 ps=8.58 $ two units in one row, near weak inversion
-XMDC sc sa vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, half of XMDA
-XMPD sc sc vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short, for headroom at ss_cold
-XMPM det sc vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMPD
-XMDB det sa sdeg vssa sky130_fd_pr__nfet_01v8 w=4 l=1 m=16 ad=0.58 as=0.6525 pd=4.29 ps=4.82625 $ 16 units in one folded row, ln 16 of dVgs at the trip
-XRS sdeg vssa vssa sky130_fd_pr__res_high_po w=0.35 l=155 $ Rs, as wide as R so the ratio holds over corners, sets the trip near 1.35 V
+XMDA sa sa vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 m=2 ad=1.16 as=1.74 pd=8.58 ps=12.87 $ two units of two fingers in one row, near weak inversion, 8/2 for matching
+XMDC sc sa vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ one unit, half of XMDA
+XMPD sc sc vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=3 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ six fingers, W/L 8 for headroom at ss_cold and 72 um2 for matching
+XMPM det sc vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=3 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches XMPD
+XMDB det sa sdeg vssa sky130_fd_pr__nfet_01v8 w=8 l=2 m=8 ad=1.16 as=1.305 pd=8.58 ps=9.6525 $ eight units of two fingers in one row, ln 8 of dVgs, few units to keep det light
+XRS sdeg vssa vssa sky130_fd_pr__res_high_po w=0.35 l=116 $ Rs, as wide as R so the ratio holds over corners, sets the trip near 1.3 V
 
 * ready
 * Every weak node of the detector and timer is low in the ready state. gmin stepping pulls weak nodes to
