@@ -34,7 +34,7 @@ XMT2 tmrb tmr vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 * the rising dVgs nearly cancel over temperature. Once ready, XMH shorts the top of R, which lowers the
 * trip by about 40 mV. Both trips stay near 1.3 V, so above them only the ready state exists.
 * A mirror ratio error moves the trip by about 0.75 V per unit, because it scales the PTAT current at
-* the balance directly, so both mirrors are large devices (about 10 mV of trip per 1 mV of pfet threshold).
+* the balance directly, so both mirrors are large devices (15 to 19 mV of trip per 1 mV of threshold).
 XRH vdda rtap vssa sky130_fd_pr__res_high_po w=0.35 l=45 $ top 45 kOhm of R, sets the hysteresis
 XRD rtap sa vssa sky130_fd_pr__res_high_po w=0.35 l=555 $ R = 600 kOhm in all, 1.3 uA at the trip and 2 uA at 1.8 V
 XMH rtap x vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kOhm against the 45 kOhm it shorts
