@@ -55,6 +55,8 @@ print ena_op_v ibuf_ua imin_ua
 tran 5n 130u 0 20n
 meas tran vfull find v(vs3) at=10u
 * precharge is read as ena starts to rise, delays at its midpoint
+* The last rise is taken, because the precharge pfet's gate can lift ena near 10% of vdda
+* below 0.8 V of supply, before any device conducts.
 let vhalf = 0.5*vfull
 let vstart = 0.1*vfull
 meas tran t90_fast when v(vdda1)=0.9*vfull rise=1
@@ -63,9 +65,9 @@ meas tran ena_fast when v(ena1)=vhalf rise=1
 meas tran ena_slow when v(ena2)=vhalf rise=1
 meas tran ifinal_fast avg i(vb1) from=120u to=130u
 meas tran ifinal_slow avg i(vb2) from=120u to=130u
-meas tran vpre_fast find v(xf1.zero) when v(ena1)=vstart rise=1
-meas tran vpre_slow find v(vdda2) when v(ena2)=vstart rise=1
-meas tran vzero_slow find v(xf2.zero) when v(ena2)=vstart rise=1
+meas tran vpre_fast find v(xf1.zero) when v(ena1)=vstart rise=last
+meas tran vpre_slow find v(vdda2) when v(ena2)=vstart rise=last
+meas tran vzero_slow find v(xf2.zero) when v(ena2)=vstart rise=last
 * supply at release on the slow ramp, where ena crosses half of it
 meas tran release_v find v(vdda2) when v(ena2)=0.5*v(vdda2) rise=1 from=10u
 

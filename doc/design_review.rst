@@ -168,11 +168,15 @@ yet and the case stands in ``signoff/pending``.
    * - C4
      - serious
      - ena is released at 1.0 to 1.3 V of vdda on the 100 us ramp.
-     - Release between about 1.1 and 1.5 V at every corner and crossing. A
-       resistor-balanced detector met it in bias_startup but broke the
-       operating points of the pump benches and was taken out.
-     - Pending. bias_startup prints release_v at every corner in CI and at
-       the crossings in make corners.
+     - A detector that trips at Vgs + 2 (R/Rs) dVgs, with large mirror
+       devices against mismatch and every weak node low in the ready state,
+       so the operating points beside the pump converge as before. It
+       releases ena at 1.32 to 1.38 V over the corners and crossings with
+       nominal devices, and at 1.25 to 1.42 V over 20 samples at tt,
+       ss_cold and ff_hot.
+     - Project rows power_on_release at every corner and
+       power_on_release_mismatch over 20 samples at tt, both 1.1 to 1.5 V;
+       bias_startup at the crossings in make corners.
    * - C5
      - serious
      - trim reads currents through instance probes and the whole-loop decks
