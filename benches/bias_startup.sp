@@ -44,6 +44,10 @@ Xdm3 dm3 dm3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xf3 vdda3 0 vctrl3 ena3 loop_filter
 Cena3 ena3 0 1p
 
+* Gear integration, because the trapezoidal rule rang on the 1 Ohm supply nodes and read 6% of
+* the bias current as unsettled at a 10 ns largest step.
+.options method=gear
+
 .control
 save v(vs3) v(en3) v(ena3) i(vb3) i(vm3) v(vdda1) v(vdda2) v(ena1) v(ena2) v(vctrl1) v(vctrl2) v(xf1.zero) v(xf2.zero) i(vb1) i(vb2) i(vm1) i(vm2)
 op

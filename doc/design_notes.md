@@ -55,6 +55,7 @@ Each design failure met while building the macro, with its cause and fix.
 | ff_hot | 1.305 to 1.423 | 33 | 1.196 to 1.313 | 108 to 110 |
 
 - One ss_cold sample read precharge_error_fast_pct = -99.9, because the bump that the precharge pfet's gate and the output stage put on ena at 0.80 V of supply reached 0.162 V, the 10% at which the bench reads the precharge. The real rise came at 4.9 us as in the other samples. That bump was 0.161 V with nominal devices before this change as well. It stays far below any threshold and turns nothing on, so the bench now reads the precharge where ena last rises through 10%. Over 20 samples at ss_cold the fast-ramp precharge error is then -0.53 to 0.15% and release_v 1.252 to 1.361 V (`signoff sim signoff/phaseloop.toml bias_startup --corner ss_cold --samples 20`).
+- Rerun at half its 20 ns largest step, bias_startup at tt read settle_us = 99.1 against 0.1, because the trapezoidal rule rang point to point on the 1 Ohm supply node of the fast-ramp copy (plus and minus 50 uV) and swung its bias current by 6% until the slow ramp's last breakpoint at 101 us. The bench now integrates with gear. At 20 and 10 ns it then reads release_v 1.33981 and 1.33973 V, drop_v 1.22478 and 1.22477 V, settle_us 0 and 0, and precharge errors of 0.42 and 0.42% (fast ramp) and 0.58 and 0.42% (slow ramp), from its own deck run directly in ngspice at tt.
 
 ## PFD and charge pump
 
