@@ -39,42 +39,45 @@ One count of reference delay moves the output by 51/64 of a cycle, so the output
 
 ## Results
 
-Every figure below comes from `signoff run` in `make check`, run by `.ci/run` in a clean clone of commit ec5db7c with ../shared beside it (27.7 minutes on 8 cores, SIGNOFF OPEN for signoff/phaseloop.toml and SIGNOFF PASS for signoff/core.toml). The benches of signoff/phaseloop.toml simulate pfd and charge_pump as extracted from their drawn layout (wiring capacitance only) and bias, vco and loop_filter as schematics, with the top level's estimated wire loads between the cells. signoff labels such figures "on the schematic", because the macro's own top level is not drawn. Mismatch rows are 20 fixed-seed samples at tt. Rows that the loop model carries have no figure yet, and `signoff/pending` lists them with the other open parts.
+Every figure below comes from `signoff run` in `make check`, run by `.ci/run` in a clean clone of commit 5f6a731 with ../shared beside it, unless the row says otherwise. That run took 57 minutes on 8 cores of a machine several times slower than the one of the earlier runs. It ended SIGNOFF FAIL for signoff/phaseloop.toml, because loop_start and loop_word did not finish within their time-outs, and SIGNOFF PASS for signoff/core.toml, with both planted faults caught. The benches of signoff/phaseloop.toml simulate pfd and charge_pump as extracted from their drawn layout (wiring capacitance only) and bias, vco and loop_filter as schematics, with the top level's estimated wire loads between the cells. signoff labels such figures "on the schematic", because the macro's own top level is not drawn. Mismatch rows are 20 fixed-seed samples at tt. The whole-loop rows have no figure on the present PFD, pump and bias, so their figures below come from the clean-clone run of commit ec5db7c, before the PFD's output splits, the pump's switch gate loads and the power-on detector changed. Rows that the loop model carries have no figure yet, and `signoff/pending` lists them with the other open parts.
 
 | Row | Specification | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| spo_trimmed (ps) | within 20 | 1.7 | 15.3 | -2.1 |
-| spo_trimmed_mismatch (ps, 20 samples) | within 20 | -2.5 to 2.9 | | |
-| spo_untrimmed (ps) | printed | 14.9 | 39.6 | 3.6 |
+| spo_trimmed (ps) | within 20 | 1.1 | 5.4 | 3.8 |
+| spo_trimmed_mismatch (ps, 20 samples) | within 20 | -2.8 to 3.2 | | |
+| spo_untrimmed (ps) | printed | 8.1 | 15.1 | 14.2 |
 | pump_match (%) | at most 2 | 0.047 | 0.064 | 0.051 |
 | pump_floor (%) | at least 5 | 12.2 | 8.2 | 14.2 |
-| six_cycle_error (ns) | at most 1 | 0.24 | 0.24 | 0.13 |
-| word_step (deg) | at most 1.5 | 0.007 | | |
-| analog_power (mW) | at most 1.5 | 0.30 | | |
-| pump_buffer_stability (deg) | at least 60 | 91 | 86 | 93 |
-| bias_start (us) | at most 5 | 0.10 | 0.10 | 0.00 |
+| six_cycle_error (ns, ec5db7c) | at most 1 | 0.24 | 0.24 | 0.13 |
+| word_step (deg, ec5db7c) | at most 1.5 | 0.007 | | |
+| analog_power (mW, ec5db7c) | at most 1.5 | 0.30 | | |
+| pump_buffer_stability (deg) | at least 60 | 91 | 86 | 92 |
+| bias_start (us) | at most 5 | 0.00 | 0.00 | 0.00 |
 | period_jitter (ps, estimate from .noise) | at most 3, stretch | 7.9, unmet | 6.5, unmet | 8.9, unmet |
-| vco_fmax (MHz, project row) | at most 650 | 569 | 434 | 619 |
-| locked_vctrl (V, project row) | 0.65 to 1.0 | 0.765 | 0.891 | 0.712 |
+| vco_fmax (MHz, project row, ec5db7c) | at most 650 | 569 | 434 | 619 |
+| locked_vctrl (V, project row, ec5db7c) | 0.65 to 1.0 | 0.765 | 0.891 | 0.712 |
 | pfd_rearm_edges (project row) | exactly 2 | 2 | 2 | 2 |
-| pfd_rearm_delay_ns (ns, project row) | at most 1.5 | 0.40 | 0.64 | 0.30 |
+| pfd_rearm_delay_ns (ns, project row) | at most 1.5 | 0.40 | 0.61 | 0.31 |
+| power_on_release (V, project row) | 1.1 to 1.5 | 1.34 | 1.32 | 1.38 |
+| power_on_release_mismatch (V, project row, 20 samples) | 1.1 to 1.5 | 1.27 to 1.38 | | |
 
-The drawn core alone (signoff/core.toml, same run):
+The drawn core alone (signoff/core.toml, run of 5f6a731):
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | pump_match on the drawn pump, its reference from real sources (%) | at most 2 | 0.053 | 0.036 | 0.072 |
-| pfd_reset_overlap (ns) | 0.4 to 1.0 | 0.62 | 0.87 | 0.49 |
-| pfd_skew, UP rise minus DN rise (ps) | within 10 | 2.4 | 4.0 | 1.8 |
-| pfd_skew_complement, UPB fall minus DNB fall (ps) | within 10 | 1.6 | 3.2 | 1.1 |
-| DRC (KLayout deck and Magic), LVS | clean | pfd 994 um2 with 84 devices, charge_pump 19,047 um2 with 157 devices | | |
+| pfd_reset_overlap (ns) | 0.4 to 1.0 | 0.60 | 0.87 | 0.48 |
+| pfd_skew, UP rise minus DN rise (ps) | within 10 | -3.8 | -4.8 | -3.2 |
+| pfd_skew_complement, UPB fall minus DNB fall (ps) | within 10 | -1.1 | 0.0 | -1.8 |
+| DRC (KLayout deck and Magic), LVS | clean | pfd 1036 um2, 92 devices matched | charge_pump 19,217 um2, 58 devices matched once parallel units merge | |
 
-loop_start also prints Kvco at lock (1.14, 0.83 and 1.38 GHz/V at tt, ss_cold and ff_hot) and bias_startup the supply at which ena is released on the 100 us ramp (1.25, 1.52 and 1.01 V). loop_word takes the output phase over four reference cycles centred 8 us after the word change, against a second run of the same deck held at word 0 on another core. Held at word 0, the locked output phase of each reference cycle spread by 0.046 degrees over the last ten cycles. loop_word took 23.8 minutes on two cores (45 minutes of CPU). At ss_cold the trim leaves 1.8 ps at 27 C and 1.8 V, and the DN pulse at the switch gate grows from 15 to 37 ps wider than the UP pulse between the trim conditions and the corner, which is most of the 15.3 ps there. doc/corners.md, written by make corners on the same circuits (its sign-off table is that of this clean-clone run), holds the crossings and the runs too long for CI. At the six crossings every row that the shortest benches judge holds, except the period_jitter stretch row. Over 20 mismatch samples the trimmed offset spreads from -32 to 56 ps at ss_cold (10 samples outside 20 ps) and from -8.6 to 4.3 ps at ff_hot. The 184 ns step leaves 0.27 and 0.06 degrees at ss_cold and ff_hot, and a start 1 mV off the tuned vctrl leaves 0.64 and 0.15 ns after six cycles at tt.
+The trim bench also prints each pump's charge window. At ss_cold they are 873.0 ps for UP and 875.3 ps for DN, against 707.8 and 709.6 ps at the trim conditions, so the PFD's timing moves the trimmed offset by well under a picosecond. bias_startup prints the supply where ena falls again on a falling supply, 1.18 to 1.27 V, about 115 mV below the release. doc/corners.md, written by make corners, holds the crossings and the runs too long for CI. Its sign-off table is that of the ec5db7c run and its crossings and recorded runs are from commit 923bae5, all before the changes above. On the present circuits, 20 mismatch samples give a trimmed offset of -35.2 to 34.4 ps at ss_cold (8 samples outside 20 ps) and 0.7 to 13.6 ps at ff_hot (`signoff sim signoff/phaseloop.toml trim --corner X --samples 20`, commit 83f9c52, whose pfd and charge_pump are those of 5f6a731), and the release lies within 1.25 to 1.42 V over 20 samples at tt, ss_cold and ff_hot (`signoff sim signoff/phaseloop.toml bias_startup --corner X --samples 20`, commit f012390, whose bias is that of 5f6a731).
 
 These runs do not cover:
 - wire resistance in the drawn cells (extraction is capacitance only), or any drawn wire between the cells and the rest of the macro;
+- the whole loop on the present PFD, pump and bias, whose benches timed out on the machine of the last run;
 - the loop model, so phase_margin, lock_time, word_error and model_agreement have no figure;
-- mismatch anywhere but the trim at tt in CI (doc/corners.md has the trim at ss_cold and ff_hot), and the word step anywhere but tt in CI;
+- mismatch anywhere but the trim and the power-on release at tt in CI, and the word step anywhere but tt;
 - noise in the time domain, since ngspice's devices are silent in transient.
 
 ## Running it

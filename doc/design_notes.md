@@ -150,3 +150,16 @@ Times of the clean-clone `.ci/run` of commit ec5db7c, with pfd and charge_pump e
 | signoff/core.toml, whole run | | | under 60 | |
 
 loop_word is the critical path. Each of its two runs takes about 23 minutes of one core, within the 30 minute aim, and their sum of 45 minutes is not. The extracted pump's 157 devices cost about 80% more CPU time per run than the schematic pump (1489 s for both runs before the core was drawn).
+
+The clean-clone `.ci/run` of commit 5f6a731 (the equal-structure PFD split, the gate loads in the pump and the new power-on detector) took 57.1 minutes on 8 cores and 202 minutes of CPU, and signoff/phaseloop.toml ended SIGNOFF FAIL, because loop_start had not finished after its 30 minutes and loop_word after its 40. signoff/core.toml ended SIGNOFF PASS, and both planted faults were caught. The machine of that run was much slower than the one of the ec5db7c run. vco_noise, whose circuit did not change, took 99, 91 and 114 s at tt, ss_cold and ff_hot against 29, 21 and 24 s, and the nominal trim took 239, 416 and 456 s against 58, 86 and 100 s. The circuit's own share is small. The first whole-loop probe of loop_start at tt (330 ns) took 262 s for commit e2801b0 and 290 s for 5f6a731, run side by side on one core each.
+
+| Bench | Corner | CPU time (s), 5f6a731 | CPU time (s), ec5db7c | minutes |
+|---|---|---|---|---|
+| trim, nominal | tt, ss_cold, ff_hot | 239, 416, 456 | 58, 86, 100 | 20 |
+| trim, one mismatch sample | tt | 238 to 296 | 47 to 58 | 20 |
+| cp_compliance | tt, ss_cold, ff_hot | 112, 181, 151 | 35, 31, 31 | 30 (default) |
+| pfd_rearm | tt, ss_cold, ff_hot | 696, 647, 837 | 92, 83, 101 | deck |
+| vco_noise | tt, ss_cold, ff_hot | 99, 91, 114 | 29, 21, 24 | deck |
+| bias_startup | tt, ss_cold, ff_hot | 15, 15, 20 | 2 at most | deck |
+
+On that machine the whole loop ran at about 0.85 s of CPU per simulated ns (the 330 ns probe above), against about 0.15 s in the ec5db7c run. Run alone on one core, loop_start at tt had still not finished after its 30 minutes (`signoff sim signoff/phaseloop.toml loop_start --corner tt`, commit 5f6a731), and loop_word, whose held and stepped runs cover 8.87 us each, would take about 130 minutes at that pace. loop_start's minutes are now 65 and loop_word's 200, which is 1.5 times those estimates with the contention of a full run, and on that machine CI cannot finish within 45 minutes (signoff/pending, ci_time). Neither whole-loop bench has a figure on commit 5f6a731.
