@@ -99,6 +99,7 @@ Each design failure met while building the macro, with its cause and fix.
 - Taking the true side from the flop's qb through three inverters, which gives both sides the same structure, left the two sides 130 to 190 ps apart, since qb leads q at the set and lags it at the reset. The UP pair was then off for 180 ps at each edge and yup rose to 1.29 V at ss_cold, and without the weak latch the drift was 9.7 ps. That arrangement was dropped.
 - With the switch gate loads drawn after the four switches, the tracks of dn and upb grew, dn coupled 0.64 fF to vbp against 0.04 fF on dnb, and every DN edge kicked the UP cascode's gate. The untrimmed offset read 278 ps at tt. Each gate net now spans two neighbouring slots with its load, and dn, dnb, up and upb couple 0.22 to 0.24 fF each to vbp.
 - Over 20 mismatch samples the trimmed offset at ss_cold still spreads from -35.2 to 34.4 ps, 8 samples outside 20 ps (`signoff sim signoff/phaseloop.toml trim --corner ss_cold --samples 20`, commit 83f9c52), so the mismatch target is missed there. At ff_hot the 20 samples lie from 0.7 to 13.6 ps (the same command at ff_hot). The bench's split shows no clear cause. From the trim conditions to ss_cold the DN pulse grows 16 to 42 ps wider against UP, the dummy node's offset moves by 1.6 to 5.0 mV and UP minus DN moves by -119 to 26 nA, none of them in step with the drift. We reran four samples (seeds 9, 11, 12 and 19, which drifted by 28 to 34 ps either way) in batch, which gave their untrimmed offsets within 3 ps of the bench's, with the mismatch of chosen devices switched off through a copy of the FET models with MC_MM_SWITCH at 0. Their drift stayed without the mismatch of the pfd and of the bench's input buffers, and of the dummy-branch buffer too, fell to 1 to 11 ps without the DN switches' mismatch, and to 1.3 to 4.5 ps without the mismatch of all four switches. The DN switches cause the spread. At 27 C and 1.8 V they are in triode, with ydn 58 mV below cpout, and ydn follows the drain of the switch that is on. At ss_cold the gate drive above cpout is about one threshold, ydn sits 270 mV below cpout (0.62 V against 0.89 V), the switch that is on is near saturation, and ydn follows its gate, so the pair's threshold mismatch moves ydn at every steer. The trim at 27 C never sees that charge. DN switches of 4/0.15 with a 4/0.5 DN cascode moved the nominal drift to -14.6 ps and left two of the four samples at -32 and -37 ps, the smaller cascode alone gave -11.4 ps and -33 and -35 ps, and the 4/0.15 switches alone -2.2 ps and -23 and -21 ps on seeds 11 and 12 (-25 and -27 ps before). Low-threshold switches (nfet_01v8_lvt) at 1/0.15 keep ydn 170 mV below cpout at ss_cold, took the nominal drift to -1.2 ps and two of the four samples from 34 and 28 ps to 0.4 and -3.2 ps, but left the other two at -16 and -21 ps. At 4/0.15 the four samples drifted by -14.5 to -20 ps against -9.8 ps with nominal devices, so the spread closed to about 10 ps, but the split's balance would have to be set again around them. Low-threshold switches need an lvtn implant in the drawing and were not built, and they are the lead for the next attempt.
+- In the clean-clone run of commit 5f6a731 the untrimmed offset over the 20 mismatch samples at tt spread from -38.9 to 53.3 ps (sigma 22.5 ps), against -17 to 32 ps (sigma 15 ps) on the schematic before the core was drawn, so 3 sigma misses the 35 ps budget. The trim brought every sample within -2.8 to 3.2 ps. The devices that set the wider spread were not looked for, and signoff/pending keeps it as untrimmed_spread.
 
 ## Whole-loop benches
 
