@@ -28,9 +28,12 @@ typ: rtl draw
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# the drawn core into build/layout
+# the drawn core into build/layout, and the pump's extraction that the
+# macro's benches simulate, its parallel units merged
 draw:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null
+	python3 scripts/merge_parallel.py build/layout/charge_pump_flat.spice charge_pump build/layout/charge_pump.spice
 
 # then its DRC, LVS and extraction
 layout: draw

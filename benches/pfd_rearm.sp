@@ -17,14 +17,13 @@ vlogic vccd 0 {vdig}
 ven enable 0 {vdd}
 ren enable en 1k
 
-* bias and the pump reference from a vco held near the locked vctrl; its
-* clock also runs the divider's last flop
+* bias and the pump reference from the V-to-I held near the locked vctrl,
+* without its ring, since the divider is held and fb comes from a source
 xbias vdda 0 en ibuf imin ena bias
 vset vset 0 0.8
-rset vset vctrl 10k $ a real source impedance, as the plan asks of a pump reference
-xvco vdda 0 vctrl imin iref vco_out vco
-xclk vco_out 0 0 vccd vccd vco_clk sky130_fd_sc_hd__buf_2
-xlo vco_out 0 0 vccd vccd lo sky130_fd_sc_hd__buf_2
+rset vset vctrl 10k $ source impedance of a control node
+xvtoi vdda 0 vctrl imin iref vtoi_vbp vtoi_vbn vco_vtoi
+vvco_clk vco_clk 0 0 $ divider clock held low
 
 * clk320: first rising edge (edge 1, count 1) at 20 ns, edge k at 20 + 3.125 (k - 1) ns
 vclk clk_src 0 pulse(0 {vdig} 20n 50p 50p 1.5125n 3.125n)
@@ -76,14 +75,14 @@ xpump vdda 0 up upb dn dnb iref ibuf trim3 trim2 trim1 trim0 ena cpout charge_pu
 vhold hold 0 0.8
 rhold hold cpout 1k $ 10 uA of pump current moves cpout by 10 mV only
 
-.options method=trap
+.options method=trap klu
 
 * The power-on detector's output starts high as after a power-up, so the
 * operating point never has to pick a side of its hysteresis.
 .ic v(xbias.ready)={vdd}
 .control
 save v(ref) v(up) v(dn) v(vccd)
-tran 10p 616n 0 20p
+tran 10p 616n 0 50p
 let half = v(vccd)[0] / 2
 * rising ref edges in frames 1 and 2 (clk320 edges 64 to 191, with half a
 * count either side), from the samples above half the supply

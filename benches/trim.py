@@ -35,7 +35,7 @@ DECK = """* pump trim core
 {header}
 {netlist}
 .include {cells}
-.option reltol=1e-4
+.option reltol=1e-4 klu
 .param code={code} vlock={vlock:.6f} ref_on=1 fb_on=1
 .param bit3={{floor(code/8)}} bit2={{floor(code/4)-2*floor(code/8)}}
 .param bit1={{floor(code/2)-2*floor(code/4)}} bit0={{code-2*floor(code/2)}}

@@ -14,8 +14,9 @@ TARGET_HZ = 255e6
 # +-1.6 degrees a reference cycle (trtol 7) or +-0.3 (trtol 1). reltol 1e-4
 # with a 25 ps largest step holds it to about 0.1 degree, at about the cost
 # of a 50 ps step. xtrtol keeps trtol at 7 in decks with XSPICE devices too,
-# where ngspice would tighten it to 1.
-NUMERICS = ".options method=trap xtrtol=7 reltol=1e-4"
+# where ngspice would tighten it to 1. KLU factors the extracted core's
+# matrix in about half the time of the default solver.
+NUMERICS = ".options method=trap xtrtol=7 reltol=1e-4 klu"
 MAX_STEP = "25p"
 CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 

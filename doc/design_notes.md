@@ -164,3 +164,25 @@ The clean-clone `.ci/run` of commit 5f6a731 (the equal-structure PFD split, the 
 | bias_startup | tt, ss_cold, ff_hot | 15, 15, 20 | 2 at most | deck |
 
 On that machine the whole loop ran at about 0.85 s of CPU per simulated ns (the 330 ns probe above), against about 0.15 s in the ec5db7c run. Run alone on one core, loop_start at tt had still not finished after its 30 minutes (`signoff sim signoff/phaseloop.toml loop_start --corner tt`, commit 5f6a731), and loop_word, whose held and stepped runs cover 8.87 us each, would take about 130 minutes at that pace. loop_start's minutes are now 65 and loop_word's 200, which is 1.5 times those estimates with the contention of a full run, and on that machine CI cannot finish within 45 minutes (signoff/pending, ci_time). Neither whole-loop bench has a figure on commit 5f6a731.
+
+## Run time on the slower machine
+
+The machine of the 5f6a731 run stayed, and commit ec5db7c runs there as slowly as the present circuits: pfd_rearm at tt took 509 s of analysis for ec5db7c and 551 s for 0a4d51c, against 92 s in the ec5db7c CI run, and vco_noise 80 s against 29 s (`signoff sim signoff/phaseloop.toml BENCH --corner tt` on copies of both commits, one core each). The whole loop is memory-bound there. The first 100 ns of the loop_start probe deck at ff_hot took 65 s alone on one core and 85 to 90 s with five other simulations running, and in a full run loop_word would need over two hours. We cut the cost per time point instead of the simulated time, since word_step is judged 8 us after the change.
+
+Each figure below is ngspice's own analysis time for that 100 ns deck, against its reference run side by side or in a batch of the same load.
+
+| Change | Analysis time (s) | Kept | Reason |
+|---|---|---|---|
+| none (reference) | 60 to 90 | | 5240 time points, 19185 iterations |
+| device bypass | 55 against 85 | no | In a held loop_word run at tt the locked phase spread over ten reference cycles by 1.02 degrees at 25 ps and 1.00 at 50 ps, and the loop's VCO ran 164 ppm from the tuning search |
+| 50 ps largest step | 56 against 65 (reference alone) | no | The VCO in the loop read 388 ppm from the search and scattered by 50 ppm from probe to probe, so loop_word needed five probes to place its start; at 100 ps it scattered by 200 ppm and five probes did not place it |
+| KLU | 65 against 85 | yes | Factor and solve fell from 17.7 to 7.3 s; the nominal trim at tt read 1.10123 against 1.10124 ps |
+| pump units merged | 44 against 60 | yes | see below |
+| pump as schematic | 55 against 90 | | for scale only |
+| pump's wiring capacitors removed | 77 against 90 | | for scale only |
+
+The mirrors of the drawn pump are arrays of identical units (25, 25, 23, 8, 8 and 2), and in Magic's flat extraction each unit is an instance of its own, 152 transistors against 55 instances in the schematic. `make draw` now extracts the pump once more with Magic's settings (layout/extract.tcl) and merges units on the same nets with the same W and L into one instance with m and mult (scripts/merge_parallel.py), which leaves 57 transistors and the same 396 capacitors. signoff/phaseloop.toml simulates that netlist (extracted = ...), and signoff matches it against the schematic with netgen before each run. At nominal devices the merge changes nothing: cp_compliance at tt read pump_match 0.047194% with either netlist, in 100 against 115 s. Under mismatch each merged group takes one draw with the spread of the mean of its units, as the schematic's groups do, where the unmerged netlist draws each unit. signoff/core.toml keeps signoff's own extraction.
+
+pfd_rearm ran a whole ring VCO only for the pump's reference and the divider's clock, though the divider is held and fb comes from a source. It now takes iref from the V-to-I cell alone and holds vco_clk low, and its largest step is 50 ps. At tt it took 222 s against 551 s, and pfd_rearm_delay_ns read 0.4020 ns at 50 ps, 0.4023 ns at 25 ps and 0.4027 ns at 20 ps (the ring's deck).
+
+A loop_word deck held at word 0 with KLU at the 25 ps step (settled for 2.5 us, `signoff sim` on a copy) read the locked phase within 0.055 degrees over its last ten reference cycles, and the loop's VCO within 16 ppm of the search after two probes.
