@@ -141,9 +141,13 @@ yet and the case stands in ``signoff/pending``.
        analog_power had no value.
      - The word 0 phase comes from a second run of the same deck held at
        word 0, run at the same time on another core, so the change comes one
-       reference cycle after an aligned start. Every bench prints its CPU
-       time.
+       reference cycle after an aligned start. The macro's benches simulate
+       the drawn pump with its parallel units merged, and the loop's decks
+       factor with KLU. pfd_rearm runs without the ring. Every bench prints
+       its CPU time.
      - Every bench prints its CPU time in CI, loop_word its wall time too.
+       The clean-clone CI of d6c8e05 took 94 minutes on a slower machine,
+       84 of them in loop_word (pending, ci_time).
    * - C2
      - serious
      - With no word change the locked output phase wandered +-1.6 degrees per
@@ -223,8 +227,9 @@ yet and the case stands in ``signoff/pending``.
      - minor
      - A mirror of 1% units roughly doubles the whole loop's cost per step.
      - Mirror units of 4% of Icp (nfet 2/4, pfet 10/4), the 1% and 2% trim
-       segments as four and two units in series; the extracted pump has 157
-       devices.
+       segments as four and two units in series. signoff's extraction of
+       the pump has 152 transistors, and the netlist that the macro's
+       benches simulate merges parallel units into 57.
      - loop_word prints its CPU and wall time on the extracted core in CI.
    * - C10
      - minor

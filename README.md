@@ -39,29 +39,29 @@ One count of reference delay moves the output by 51/64 of a cycle, so the output
 
 ## Results
 
-Every figure below comes from `signoff run` in `make check`, run by `.ci/run` in a clean clone of commit 5f6a731 with ../shared beside it, unless the row says otherwise. That run took 57 minutes on 8 cores of a machine several times slower than the one of the earlier runs. It ended SIGNOFF FAIL for signoff/phaseloop.toml, because loop_start and loop_word did not finish within their time-outs, and SIGNOFF PASS for signoff/core.toml, with both planted faults caught. The benches of signoff/phaseloop.toml simulate pfd and charge_pump as extracted from their drawn layout (wiring capacitance only) and bias, vco and loop_filter as schematics, with the top level's estimated wire loads between the cells. signoff labels such figures "on the schematic", because the macro's own top level is not drawn. Mismatch rows are 20 fixed-seed samples at tt. The whole-loop rows have no figure on the present PFD, pump and bias, so their figures below come from the clean-clone run of commit ec5db7c, before the PFD's output splits, the pump's switch gate loads and the power-on detector changed. Rows that the loop model carries have no figure yet, and `signoff/pending` lists them with the other open parts.
+Every figure below comes from `signoff run` in `make check`, run by `.ci/run` in a clean clone of commit d6c8e05 with ../shared beside it, unless the row says otherwise. That run took 94 minutes on 8 cores of a machine several times slower than the one of the earlier runs, and loop_word alone took 84 of them. It ended SIGNOFF OPEN for signoff/phaseloop.toml, every failure being a row of the loop model or the logic flow in `signoff/pending`, and SIGNOFF PASS for signoff/core.toml, with both planted faults caught. The benches of signoff/phaseloop.toml simulate pfd as extracted from its drawn layout and charge_pump as extracted with its parallel mirror units merged (wiring capacitance only), and bias, vco and loop_filter as schematics, with the top level's estimated wire loads between the cells. signoff labels such figures "on the schematic", because the macro's own top level is not drawn. Mismatch rows are 20 fixed-seed samples at tt.
 
 | Row | Specification | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | spo_trimmed (ps) | within 20 | 1.1 | 5.4 | 3.8 |
-| spo_trimmed_mismatch (ps, 20 samples) | within 20 | -2.8 to 3.2 | | |
+| spo_trimmed_mismatch (ps, 20 samples) | within 20 | -3.3 to 2.6 | | |
 | spo_untrimmed (ps) | printed | 8.1 | 15.1 | 14.2 |
 | pump_match (%) | at most 2 | 0.047 | 0.064 | 0.051 |
 | pump_floor (%) | at least 5 | 12.2 | 8.2 | 14.2 |
-| six_cycle_error (ns, ec5db7c) | at most 1 | 0.24 | 0.24 | 0.13 |
-| word_step (deg, ec5db7c) | at most 1.5 | 0.007 | | |
-| analog_power (mW, ec5db7c) | at most 1.5 | 0.30 | | |
+| six_cycle_error (ns) | at most 1 | 0.25 | 0.28 | 0.12 |
+| word_step (deg) | at most 1.5 | 0.009 | | |
+| analog_power (mW) | at most 1.5 | 0.31 | | |
 | pump_buffer_stability (deg) | at least 60 | 91 | 86 | 92 |
 | bias_start (us) | at most 5 | 0.00 | 0.00 | 0.00 |
 | period_jitter (ps, estimate from .noise) | at most 3, stretch | 7.9, unmet | 6.5, unmet | 8.9, unmet |
-| vco_fmax (MHz, project row, ec5db7c) | at most 650 | 569 | 434 | 619 |
-| locked_vctrl (V, project row, ec5db7c) | 0.65 to 1.0 | 0.765 | 0.891 | 0.712 |
+| vco_fmax (MHz, project row) | at most 650 | 569 | 434 | 619 |
+| locked_vctrl (V, project row) | 0.65 to 1.0 | 0.765 | 0.891 | 0.712 |
 | pfd_rearm_edges (project row) | exactly 2 | 2 | 2 | 2 |
 | pfd_rearm_delay_ns (ns, project row) | at most 1.5 | 0.40 | 0.61 | 0.31 |
 | power_on_release (V, project row) | 1.1 to 1.5 | 1.34 | 1.32 | 1.38 |
 | power_on_release_mismatch (V, project row, 20 samples) | 1.1 to 1.5 | 1.27 to 1.38 | | |
 
-The drawn core alone (signoff/core.toml, run of 5f6a731):
+The drawn core alone (signoff/core.toml, signoff's own extraction with every unit a device, run of d6c8e05):
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -71,11 +71,11 @@ The drawn core alone (signoff/core.toml, run of 5f6a731):
 | pfd_skew_complement, UPB fall minus DNB fall (ps) | within 10 | -1.1 | 0.0 | -1.8 |
 | DRC (KLayout deck and Magic), LVS | clean | pfd 1036 um2, 92 devices matched | charge_pump 19,217 um2, 58 devices matched once parallel units merge | |
 
-The trim bench also prints each pump's charge window. At ss_cold they are 873.0 ps for UP and 875.3 ps for DN, against 707.8 and 709.6 ps at the trim conditions, so the PFD's timing moves the trimmed offset by well under a picosecond. bias_startup prints the supply where ena falls again on a falling supply, 1.18 to 1.27 V, about 115 mV below the release. doc/corners.md, written by make corners, holds the crossings and the runs too long for CI. Its sign-off table is that of the ec5db7c run and its crossings and recorded runs are from commit 923bae5, all before the changes above. On the present circuits, 20 mismatch samples give a trimmed offset of -35.2 to 34.4 ps at ss_cold (8 samples outside 20 ps) and 0.7 to 13.6 ps at ff_hot (`signoff sim signoff/phaseloop.toml trim --corner X --samples 20`, commit 83f9c52, whose pfd and charge_pump are those of 5f6a731), and the release lies within 1.25 to 1.42 V over 20 samples at tt, ss_cold and ff_hot (`signoff sim signoff/phaseloop.toml bias_startup --corner X --samples 20`, commit f012390, whose bias is that of 5f6a731).
+The trim bench also prints each pump's charge window. At ss_cold they are 873.0 ps for UP and 875.3 ps for DN, against 707.8 and 709.6 ps at the trim conditions, so the PFD's timing moves the trimmed offset by well under a picosecond. bias_startup prints the supply where ena falls again on a falling supply, 1.18 to 1.27 V, about 115 mV below the release. doc/corners.md, written by make corners, holds the crossings and the runs too long for CI. Its sign-off table is that of the ec5db7c run and its crossings and recorded runs are from commit 923bae5, all before the changes above. On the present circuits, 20 mismatch samples give a trimmed offset of -35.2 to 34.4 ps at ss_cold (8 samples outside 20 ps) and 0.7 to 13.6 ps at ff_hot (`signoff sim signoff/phaseloop.toml trim --corner X --samples 20`, commit 83f9c52, whose pfd and charge_pump are those of 5f6a731, with every mirror unit drawn on its own), and the release lies within 1.25 to 1.42 V over 20 samples at tt, ss_cold and ff_hot (`signoff sim signoff/phaseloop.toml bias_startup --corner X --samples 20`, commit f012390, whose bias is that of 5f6a731).
 
 These runs do not cover:
 - wire resistance in the drawn cells (extraction is capacitance only), or any drawn wire between the cells and the rest of the macro;
-- the whole loop on the present PFD, pump and bias, whose benches timed out on the machine of the last run;
+- mismatch of each unit of the pump's mirrors in the macro's runs, since each merged group of units takes one draw with the spread of their mean;
 - the loop model, so phase_margin, lock_time, word_error and model_agreement have no figure;
 - mismatch anywhere but the trim and the power-on release at tt in CI, and the word step anywhere but tt;
 - noise in the time domain, since ngspice's devices are silent in transient.
@@ -89,4 +89,4 @@ make typ      # builds the logic and draws the core, then every bench at the typ
 make check    # what CI runs: the tests, then signoff run on signoff/phaseloop.toml and signoff/core.toml, and the pending list
 ```
 
-`make layout` draws pfd and charge_pump into build/layout with layout/core.tcl and runs their DRC, LVS and extraction. `make trim` runs the production trim at 27 C and 1.8 V and prints the code and the offsets before and after. `make corners` runs the whole sign-off, then each block's shortest bench at the crossings of signoff/crossings.toml and the runs too long for CI, and writes doc/corners.md. CI runs `.ci/run`, which installs pytest and numpy and calls `make check`.
+`make draw` draws pfd and charge_pump into build/layout with layout/core.tcl, then extracts the pump with layout/extract.tcl and merges its parallel units with scripts/merge_parallel.py into build/layout/charge_pump.spice, the netlist that signoff/phaseloop.toml simulates. `make layout` also runs the DRC, LVS and extraction of both cells. `make trim` runs the production trim at 27 C and 1.8 V and prints the code and the offsets before and after. `make corners` runs the whole sign-off, then each block's shortest bench at the crossings of signoff/crossings.toml and the runs too long for CI, and writes doc/corners.md. CI runs `.ci/run`, which installs pytest and numpy and calls `make check`.

@@ -186,3 +186,21 @@ The mirrors of the drawn pump are arrays of identical units (25, 25, 23, 8, 8 an
 pfd_rearm ran a whole ring VCO only for the pump's reference and the divider's clock, though the divider is held and fb comes from a source. It now takes iref from the V-to-I cell alone and holds vco_clk low, and its largest step is 50 ps. At tt it took 222 s against 551 s, and pfd_rearm_delay_ns read 0.4020 ns at 50 ps, 0.4023 ns at 25 ps and 0.4027 ns at 20 ps (the ring's deck).
 
 A loop_word deck held at word 0 with KLU at the 25 ps step (settled for 2.5 us, `signoff sim` on a copy) read the locked phase within 0.055 degrees over its last ten reference cycles, and the loop's VCO within 16 ppm of the search after two probes.
+
+The clean-clone `.ci/run` of commit d6c8e05, with these changes, took 94 minutes on 8 cores of that machine and ended SIGNOFF OPEN (signoff/phaseloop.toml) and SIGNOFF PASS (signoff/core.toml), with both planted faults caught. It misses the 45 minutes set for CI (signoff/pending, ci_time). loop_word read step_error_deg 0.0088, locked_spread_deg 0.090 and analog_mw 0.3121, and the nominal trim read the same offsets as in the 5f6a731 run to the last printed digit, so the merged netlist changed no nominal figure.
+
+| Bench | Corner | CPU time (s) | Wall time (s) | minutes |
+|---|---|---|---|---|
+| loop_word | tt | 9510 (two runs) | 5027 | 130 |
+| loop_start | tt, ss_cold, ff_hot | 1165, 1021, 1030 | | 40 |
+| trim, nominal | tt, ss_cold, ff_hot | 157, 234, 299 | | 20 |
+| trim, one mismatch sample | tt | 129 to 163 | | 20 |
+| cp_compliance | tt, ss_cold, ff_hot | 91, 90, 83 | | 30 (default) |
+| pfd_rearm (analysis time) | tt, ss_cold, ff_hot | 110, 126, 126 | | deck |
+| vco_noise (analysis time) | tt, ss_cold, ff_hot | 77, 68, 78 | | deck |
+| bias_startup, cp_buffer (analysis time) | each corner | 14 at most | | deck |
+| planted fault of signoff/phaseloop.toml | tt, ss_cold, ff_hot | | 88 | |
+
+Every other bench had finished after about 25 minutes, and loop_word's two runs then had the machine to themselves. Its word run needs 8.87 us of simulated time, of which 8 us follow the change, so on this machine CI cannot come near 45 minutes while word_step is run on transistors in CI.
+
+The whole-loop numerics are unchanged but for the solver, and the merged netlist is exact at nominal devices, so the convergence record of loop_word above (25 and 12.5 ps, commit ec5db7c) still describes the step and reltol. It was not repeated on the present circuits, since a run at 12.5 ps would take about three hours here.
