@@ -1,23 +1,11 @@
-"""Merge parallel unit devices of a flat Magic extraction into one instance with m.
-
-Usage: merge_parallel.py FLAT.spice NAME OUT.spice
-
-The pump's mirrors are arrays of identical units, and in the flat extraction
-each unit is an instance of its own. In ngspice every instance costs a model
-evaluation at every iteration, and the units made the whole loop about a
-third slower. Devices on the same four nets with the same model, W and L
-become one instance with m and mult set to their number, as in the schematic.
-Junction areas and perimeters are summed and shared out again per unit, so
-nothing changes at nominal devices, and mult gives the merged instance's one
-mismatch draw the spread of the mean of its units. Capacitors and every other
-line are kept as they are.
-"""
+"""Merge the parallel units of a flat Magic extraction into instances with m."""
 
 import re
 import sys
 
 DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)\s+(.*)$")
 AREAS = ("ad", "as", "pd", "ps")
+USAGE = "usage: merge_parallel.py FLAT.spice NAME OUT.spice"
 
 
 def parameters(text):
@@ -40,6 +28,10 @@ def merge(lines, name):
     if len(head) != 1:
         raise ValueError("expected exactly one subcircuit")
 
+    # Units on the same four nets with the same model, W and L become one
+    # instance. Junction areas are summed and shared out per unit, so nominal
+    # devices simulate as before, and mult gives the one mismatch draw the
+    # spread of the mean of the units, as in the schematic.
     groups = {}
     out = []
     for line in joined:
@@ -79,7 +71,7 @@ def merge(lines, name):
 
 def main():
     if len(sys.argv) != 4:
-        sys.exit(__doc__.splitlines()[2])
+        sys.exit(USAGE)
     source, name, target = sys.argv[1:]
     with open(source) as flat:
         lines = flat.read().splitlines()
