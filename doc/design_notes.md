@@ -203,4 +203,4 @@ The clean-clone `.ci/run` of commit d6c8e05, with these changes, took 94 minutes
 
 Every other bench had finished after about 25 minutes, and loop_word's two runs then had the machine to themselves. Its word run needs 8.87 us of simulated time, of which 8 us follow the change, so on this machine CI cannot come near 45 minutes while word_step is run on transistors in CI.
 
-The whole-loop numerics are unchanged but for the solver, and the merged netlist is exact at nominal devices, so the convergence record of loop_word above (25 and 12.5 ps, commit ec5db7c) still describes the step and reltol. It was not repeated on the present circuits, since a run at 12.5 ps would take about three hours here. loop_start at tt was rerun at 12.5 ps on commit cff805f (`signoff sim signoff/phaseloop.toml loop_start --corner tt` on a copy with MAX_STEP halved), and read pfd_error_ns 0.2622 against 0.2547 at 25 ps in the d6c8e05 CI run, locked_vctrl_v 0.76544 against 0.76547, and vco_fmax_mhz 569.18 against 568.65.
+The whole-loop numerics are unchanged but for the solver, and the merged netlist is exact at nominal devices, so the convergence record of loop_word above (25 and 12.5 ps, commit ec5db7c) still describes the step and reltol. It was not repeated on the present circuits, since a run at 12.5 ps would take about three hours here. loop_start at tt was rerun at 12.5 ps on commit d6c8e05 (`signoff sim signoff/phaseloop.toml loop_start --corner tt` on a copy with MAX_STEP halved), and read pfd_error_ns 0.2622 against 0.2547 at 25 ps in the d6c8e05 CI run, locked_vctrl_v 0.76544 against 0.76547, and vco_fmax_mhz 569.18 against 568.65.
