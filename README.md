@@ -57,7 +57,7 @@ Every figure below comes from `signoff run` in `make check`, run by `.ci/run` in
 | vco_fmax (MHz, project row) | at most 650 | 569 | 434 | 619 |
 | locked_vctrl (V, project row) | 0.65 to 1.0 | 0.765 | 0.891 | 0.712 |
 | pfd_rearm_edges (project row) | exactly 2 | 2 | 2 | 2 |
-| pfd_rearm_delay_ns (ns, project row) | at most 1.5 | 0.40 | 0.61 | 0.31 |
+| pfd_rearm_delay_ns (ns, project row) | at most 1.5 | 0.40 | 0.60 | 0.31 |
 | power_on_release (V, project row) | 1.1 to 1.5 | 1.34 | 1.32 | 1.38 |
 | power_on_release_mismatch (V, project row, 20 samples) | 1.1 to 1.5 | 1.27 to 1.38 | | |
 

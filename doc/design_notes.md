@@ -189,7 +189,7 @@ A loop_word deck held at word 0 with KLU at the 25 ps step (settled for 2.5 us, 
 
 The clean-clone `.ci/run` of commit d6c8e05, with these changes, took 94 minutes on 8 cores of that machine and ended SIGNOFF OPEN (signoff/phaseloop.toml) and SIGNOFF PASS (signoff/core.toml), with both planted faults caught. It misses the 45 minutes set for CI (signoff/pending, ci_time). loop_word read step_error_deg 0.0088, locked_spread_deg 0.090 and analog_mw 0.3121, and the nominal trim read the same offsets as in the 5f6a731 run to the last printed digit, so the merged netlist changed no nominal figure.
 
-| Bench | Corner | CPU time (s) | Wall time (s) | minutes |
+| Bench | Corner | CPU time (s) | Wall time (s) | minutes, set after the run (200 and 65 in it) |
 |---|---|---|---|---|
 | loop_word | tt | 9510 (two runs) | 5027 | 130 |
 | loop_start | tt, ss_cold, ff_hot | 1165, 1021, 1030 | | 40 |
