@@ -29,13 +29,15 @@ RECORDED = [
      ["start_offset_mv", "pfd_error_ns", "start_error_ns"]),
 ]
 
+CONFIGS = {"phaseloop": "signoff/phaseloop.toml", "crossings": "scripts/crossings.toml"}
+
 ROW = re.compile(r"^row (\S+), (.*)$")
 FIGURES = re.compile(r"^(\S+) (\S+)(?: (\S+=\S+))?: (.*=.*)$")
 
 
 def simulate(config, bench, corner, extra=()):
     """One signoff sim; returns its verdict lines, figure lines, log and CPU minutes."""
-    command = ["signoff", "sim", f"signoff/{config}.toml", bench, "--corner", corner, *extra]
+    command = ["signoff", "sim", CONFIGS[config], bench, "--corner", corner, *extra]
     started = time.monotonic()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -96,7 +98,7 @@ def main():
             "The whole sign-off run of signoff/phaseloop.toml at tt, ss_cold and ff_hot.", "",
             signoff_table.read_text().strip(), "",
             "## Crossings", "",
-            "Each block's shortest bench at the crossings of signoff/crossings.toml, judged against the "
+            "Each block's shortest bench at the crossings of scripts/crossings.toml, judged against the "
             "rows of signoff/phaseloop.toml. A row printed here as not met is listed in signoff/pending.", "",
             *crossings.result(), "",
             "## Runs recorded once", "",

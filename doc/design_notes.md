@@ -41,12 +41,12 @@ Each design failure met while building the macro, with its cause and fix.
 - The first cut of that detector took det high as ready, held it low through an inverter on a grounded timing cap until the timer ran out, and buffered it with two inverters. It released ena at 1.35 to 1.39 V, but cp_compliance at tt read pump_match 15.0%, with dynamic gmin stepping failing at 86 of its 184 operating points and source stepping at 24, in 328 s of CPU against 97 s (`signoff sim signoff/phaseloop.toml cp_compliance --corner tt`). The old detector, or none, also needs gmin stepping at every point, but every one of them completes. gmin stepping pulls the weak nodes to ground, and there the timer read as running and det as below the trip, so ena started low and the pump was switched on partway through the stepping. The old det sat low when ready, so it never showed this. The timing cap now hangs from vdda and a bias copy drains it, so tmr is 0 once the timer has run out, and det pulls x down through an nfet, with x driving the ready inverter. Every weak node is then low in the ready state. The resistor-branch detector above most likely failed the same way, since its det was pulled up by a pfet mirror whose gate gmin pulls low.
 - In that first cut ena rose with the supply in the first 0.5 us of the fast ramp at ss_cold, and bias_startup read precharge_error_fast_pct = -99.9, because below about 0.8 V no device conducts and the nodes of the inverter chain split the supply by their capacitances. x is now held up by 0.2 pF to vdda, as the old det was. ena still reaches 0.161 V at 0.79 V of supply there, against the 0.162 V at which the bench takes ena as rising, exactly as with the old detector. That comes from the gate of the filter's precharge pfet and the output stage, which the detector does not change.
 - Hysteresis taken as extra current in the detector's pfet mirror moved the falling trip far too much (down to 1.0 V at tt with an eighth of the mirror current), and a long 0.5/4 pfet gave 2 to 60 mV over tt, ss_cold and ff_hot. Near the trip the difference of the detector's two currents grows only slowly with the supply, so a small added current moves the trip a long way. The hysteresis now comes from a pfet that shorts the top 45 kOhm of R once ready, which gives 34 to 41 mV at every corner and crossing in DC sweeps of the bias up and down. bias_startup also ramps the supply down at the slow ramp's rate in a second transient and prints drop_v, where ena falls again. It is 1.243 to 1.299 V over the corners and crossings, 79 to 95 mV below the release, since on a ramp the weak load of x adds its own delay.
-- With these changes the detector releases ena on the 100 us ramp at 1.337 to 1.378 V over tt, ss_cold, ff_hot and the six crossings of signoff/crossings.toml (`signoff sim signoff/phaseloop.toml bias_startup --corner X`, and signoff/crossings.toml for the crossings). Its trip is Vgs + 2 (R/Rs) dVgs, where the falling Vgs and the rising dVgs nearly cancel over temperature. It adds 4.1 uA at tt (3.0 and 5.3 uA at ss_cold and ff_hot), and the bias reaches 93% of its current at ss_cold by the time ena rises.
+- With these changes the detector releases ena on the 100 us ramp at 1.337 to 1.378 V over tt, ss_cold, ff_hot and the six crossings of scripts/crossings.toml (`signoff sim signoff/phaseloop.toml bias_startup --corner X`, and scripts/crossings.toml for the crossings). Its trip is Vgs + 2 (R/Rs) dVgs, where the falling Vgs and the rising dVgs nearly cancel over temperature. It adds 4.1 uA at tt (3.0 and 5.3 uA at ss_cold and ff_hot), and the bias reaches 93% of its current at ss_cold by the time ena rises.
 - Under mismatch the detector with 4/0.5 mirror pfets and 4/1 nfet units released ena on the slow ramp at 1.208 to 1.514 V at ff_hot (sigma 84 mV), and in 4 of 20 samples at ss_cold ena never rose at 1.62 V (`signoff sim signoff/phaseloop.toml bias_startup --corner X --samples 20`). We shifted one threshold at a time by 10 mV with a source in series with its gate, in DC sweeps of the bias alone at tt. The trip moved by -138 mV for XMPD, +162 mV for XMPM, -176 mV for XMDC, +136 mV for XMDA and only +56 mV for XMDB. A ratio error in either mirror scales the PTAT current that the balance needs, by about (1 + 1/ln N) times the error, so it moves the trip by about 0.75 V per unit of error, while an offset of dVgs goes in through 2 R/Rs alone. With the kit's matching constants one sigma was worth about 60 mV for each pfet and 23 to 30 mV for XMDA and XMDC. A second stacked dVgs or a larger unit ratio would lower the 2 R/Rs part, which only XMDB sees, and leave the mirror terms as they were. Note that ngspice draws one threshold for all units of an m= device, so XMDA and XMDB are simulated with the sigma of a single unit, which is pessimistic.
 - Mirror pfets of 4/4 (W/L 1) cut the spread to a sigma of 29 mV at tt in those DC sweeps, but at ss_cold sc sat at 0.09 V at the trip, so XMDC left saturation and the lower half of the samples tripped where the headroom ran out, with 6 to 24 mV of DC hysteresis. The pfets are now 24/3, W/L 8 as before with 36 times the area, and the nfet units 8/2, which leaves a sigma of 26 mV at tt and 23 mV at ss_cold in the same sweeps. One sigma of threshold is then worth about 11 mV of trip for each pfet and 16 mV for XMDC, the largest share left.
 - With 16 units of 8/2 in XMDB, det lagged on the ramps. bias_startup read release_v 1.338 V and drop_v 1.197 V at tt, a hysteresis of 142 mV (170 mV at ss_cold), against 88 and 95 mV before. The doubled drain of XMDB on det is charged by a current difference that grows only slowly past the trip. XMDB is now eight units (ln 8 of dVgs, Rs 116 kOhm for the same trip), which gives 109 to 131 mV. Scaling R and Rs down by 1.5 gave about 100 mV for 2 uA more at tt, but it raised the release at ff_hot to 1.41 V, so it was not taken.
 - bias_startup took the release from one copy of the bias and the drop from another, so under mismatch hysteresis_mv compared two different draws (-135 to 345 mV at ff_hot). The slow-ramp copy now also gives drop_v in the second transient.
-- The detector as built releases ena at 1.316 to 1.379 V over tt, ss_cold, ff_hot and the six crossings, with drop_v 1.184 to 1.270 V and 101 to 131 mV of hysteresis (`signoff sim signoff/phaseloop.toml bias_startup --corner X`, and signoff/crossings.toml, commit f012390). It draws 0.1 uA more than the detector of the last entry at tt (operating point of the bias alone). Over 20 mismatch samples ena rose at the steady supply in every sample, and the release and drop were as below. cp_compliance at tt still reads pump_match 0.047194% and pfd_rearm at ss_cold 0.6374 ns.
+- The detector as built releases ena at 1.316 to 1.379 V over tt, ss_cold, ff_hot and the six crossings, with drop_v 1.184 to 1.270 V and 101 to 131 mV of hysteresis (`signoff sim signoff/phaseloop.toml bias_startup --corner X`, and scripts/crossings.toml, commit f012390). It draws 0.1 uA more than the detector of the last entry at tt (operating point of the bias alone). Over 20 mismatch samples ena rose at the steady supply in every sample, and the release and drop were as below. cp_compliance at tt still reads pump_match 0.047194% and pfd_rearm at ss_cold 0.6374 ns.
 
 | Corner | release_v (V) | sigma (mV) | drop_v (V) | hysteresis_mv |
 |---|---|---|---|---|
