@@ -193,9 +193,17 @@ def main():
             after = core.measure(found.code, *corner_conditions)
             up_corner, down_corner = core.currents(found.code, *corner_conditions)
 
+        # the trim's reach at the corner, the offsets at the end codes
+        if at_trim:
+            ends = {code: results.get(code) or core.measure(code, *trim_conditions) for code in (0, 15)}
+        else:
+            ends = {code: core.measure(code, *corner_conditions) for code in (0, 15)}
+
     figures = {
         "spo_before_ps": before["offset_ps"],
         "spo_after_ps": after["offset_ps"],
+        "reach_code0_ps": ends[0]["offset_ps"],
+        "reach_code15_ps": ends[15]["offset_ps"],
         "code": found.code,
         "overlap_ns": after["overlap"] * 1e9,
         "residual_low_ps": residual_low,
