@@ -3,7 +3,7 @@
 CONFIG := signoff/phaseloop.toml
 BENCHES := cp_compliance cp_buffer bias_startup vco_noise pfd_rearm trim loop_start loop_word
 
-.PHONY: all rtl test draw layout typ trim corners check clean
+.PHONY: all rtl model-rtl test draw layout typ trim corners check clean
 
 all: rtl
 
@@ -21,6 +21,20 @@ rtl:
 test: rtl
 	python3 -m pytest -q -p no:cacheprovider tests
 	sh tests/rtl/run.sh
+
+# The loop model runs the product logic with the two kit cells that end it,
+# on the kit's functional models as in tests/rtl/run.sh.
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+MODEL_RTL := rtl/phase_counter.sv rtl/phase_channel.sv rtl/phase_control.sv \
+	rtl/divider_ring.sv rtl/feedback_divider.sv \
+	model/settings.sv model/pfd.sv model/charge_pump.sv model/loop_filter.sv \
+	model/vco.sv model/loop_model.sv
+
+# real-number model of the loop
+model-rtl:
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -DFUNCTIONAL -DUNIT_DELAY=#0.1 -s loop_model -o build/model/loop_model.vvp \
+		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v $(MODEL_RTL)
 
 # every bench at the typical corner, the whole loop among them
 typ: rtl draw
