@@ -1,9 +1,9 @@
 # bohphaseloop
 
 CONFIG := signoff/phaseloop.toml
-BENCHES := cp_compliance cp_buffer bias_startup vco_noise pfd_rearm trim loop_start loop_word
+BENCHES := cp_compliance cp_buffer bias_startup vco_noise pfd_rearm trim model loop_start loop_word
 
-.PHONY: all rtl model-rtl test draw layout typ trim corners check clean
+.PHONY: all rtl model-rtl test draw layout typ trim model corners check clean
 
 all: rtl
 
@@ -13,8 +13,8 @@ all: rtl
 LOGIC_RTL := rtl/phase_counter.sv rtl/phase_channel.sv rtl/divider_ring.sv \
 	rtl/phaseloop_logic.sv
 
-# logic for d_cosim
-rtl:
+# logic for d_cosim, and the loop model
+rtl: model-rtl
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s phaseloop_logic -o build/rtl/phaseloop_logic.vvp $(LOGIC_RTL)
 
@@ -56,16 +56,24 @@ layout: draw
 trim: draw
 	signoff sim $(CONFIG) trim --corner tt
 
+# block tables and the loop model's rows at each corner
+model: rtl draw
+	@for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) model --corner $$corner || exit 1; done
+
 # the whole sign-off run, then the crossings and the runs too long for CI, into doc/corners.md
 corners: rtl draw
 	@mkdir -p build
 	signoff run $(CONFIG) | tee build/signoff.log
 	python3 scripts/corners.py
 
-# both configurations: the macro's rows with the drawn core extracted, and the core itself
+# Both configurations side by side, with at most 8 simulators at once:
+# loop_word's one job runs two.
 check: rtl test draw
-	signoff run $(CONFIG) | tee build/signoff.log
-	signoff run signoff/core.toml | tee build/core.log
+	@mkdir -p build
+	signoff run -j 5 $(CONFIG) > build/signoff.log 2>&1 & macro=$$!; \
+	signoff run -j 2 signoff/core.toml > build/core.log 2>&1; \
+	wait $$macro; \
+	cat build/core.log build/signoff.log
 	cat signoff/pending
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	tail -n 1 build/core.log | grep -Eq '^SIGNOFF (PASS|OPEN)'

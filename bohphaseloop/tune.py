@@ -80,11 +80,13 @@ def locked_vctrl(header, netlist, folder, vdd, target=TARGET_HZ, tolerance=5e-4,
     else:
         raise SimulationError(f"secant search did not reach {tolerance:.1e} in {tries} tries")
     vctrl, f_lock, iref = points[-1]
-    result = {"vctrl": vctrl, "f_hz": f_lock, "iref_a": iref, "tries": len(points)}
+    result = {"vctrl": vctrl, "f_hz": f_lock, "iref_a": iref, "tries": len(points),
+              "points": [(v, f) for v, f, _ in points]}
     if not slopes:
         return result
     step = 0.01
     f_low, _ = frequency(header, netlist, folder, vctrl - step, vdd)
     f_high, _ = frequency(header, netlist, folder, vctrl + step, vdd)
     f_top, _ = frequency(header, netlist, folder, vdd, vdd)
+    result["points"] += [(vctrl - step, f_low), (vctrl + step, f_high), (vdd, f_top)]
     return {**result, "kvco_hz_per_v": (f_high - f_low) / (2 * step), "f_max_hz": f_top}

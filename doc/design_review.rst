@@ -27,8 +27,9 @@ yet and the case stands in ``signoff/pending``.
      - Crossover 550 kHz, zero at fc/3, pole at 6 fc (17.6 kOhm, 49 pF,
        2.7 pF). The slowest closed-loop pole stays above 1.2e6/s at every
        R C corner with the loop gain 20% high or low.
-     - Model bench, 64-word sweep at each corner (pending). loop_word runs
-       the long-way step on transistors at tt.
+     - model bench: the 64-word sweep at each corner, naming the five wrap
+       steps, and slow_pole_per_s with the loop gain at 0.8 and 1.2.
+       loop_word runs the long-way step on transistors at tt.
    * - R2
      - serious
      - With half a reference period of sampling delay the filter has 42 to 47
@@ -37,7 +38,8 @@ yet and the case stands in ``signoff/pending``.
      - The phase_margin row reads the continuous-time margin from measured
        Kvco, Icp and filter. The sampled margin is printed beside it and the
        time-domain model carries the settling rows.
-     - Model bench (pending).
+     - model bench prints phase_margin_deg and sampled_margin_deg at every
+       corner.
    * - R3
      - serious
      - With f/Kvco = 0.51 V the VCO locks at 1.04 V (tt) and 1.14 V
@@ -69,8 +71,8 @@ yet and the case stands in ``signoff/pending``.
        self-biased pump current is at leakage level and the loop never
        locks.
      - imin is mirrored into the pump reference, a floor near 10% of Icp.
-     - cp_compliance row pump_floor. Model run from vctrl = 0 and after a
-       clock loss (pending).
+     - cp_compliance row pump_floor. model bench: lock_from_zero_us and
+       lock_clock_loss_us at every corner.
    * - R7
      - minor
      - A word step of one count (word 0 to 51) is linear and cannot show R1.
@@ -97,9 +99,9 @@ yet and the case stands in ``signoff/pending``.
      - minor
      - During enable and the long-way step vctrl spans 0.46 to 1.46 V,
        outside tables measured over 0.5 to 1.1 V.
-     - Tables from 0.2 V to vdda - 0.2 V; the model fails a run that leaves
-       them.
-     - Model bench (pending).
+     - Tables from 0 V to vdda (see E2); the model fails a run in which
+       vctrl leaves 0 V to vdda.
+     - model bench at every corner.
    * - R12
      - minor
      - ss_n40C_1v60 is slower than ss_100C_1v60 and the loop runs at -40 C.
@@ -114,7 +116,8 @@ yet and the case stands in ``signoff/pending``.
      - The model's pump table is measured against both output voltage and
        V-to-I input, so iref follows vctrl. The model is compared with
        loop_word at tt.
-     - Model bench (pending).
+     - model bench (two-dimensional pump table). The comparison with
+       loop_word's step outside CI is pending.
    * - S2
      - serious
      - Nothing measured the VCO frequency at vctrl = vdda. At ff_hot a
@@ -133,8 +136,8 @@ yet and the case stands in ``signoff/pending``.
      - A power-on signal in the bias block holds the PFD and pump off and the
        precharge on until the bias and the filter have settled, whatever en
        does.
-     - bias_startup prints the power-on delay. Model lock run from power-up
-       (pending).
+     - bias_startup prints the power-on delay. model bench,
+       lock_power_up_us.
    * - C1
      - serious
      - loop_word took over 45 minutes of one core and timed out in CI, so
@@ -236,3 +239,117 @@ yet and the case stands in ``signoff/pending``.
      - Scratch files sat at the project's root.
      - Removed; run output stays under build/.
      - None needed.
+
+The landed core was then run from a clean clone on a slow host, and its
+benches, logs and notes were read, which gave the cases D1 to D5. The plan for
+the loop model, the logic bench and the datasheet was read against the
+specification and the lock, which gave E1 to E7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - D1
+     - serious
+     - CI on a slow host took 94 to 101 of its 120 minutes. loop_word alone
+       needs about 80 of them and started 8 minutes late, because signoff
+       starts runs in the order of the locked rows and the trim runs came
+       first, and signoff/core.toml ran after the whole macro run.
+     - Locked rows listed longest run first, with no limit changed.
+       signoff/core.toml runs beside the macro run, with at most 8
+       simulators at once. Every added bench finishes while loop_word runs,
+       and no bench's minutes exceeds 110.
+     - Clean-clone CI, with the host's pace, in the README's run-time table.
+   * - D2
+     - serious
+     - The trim reaches about -48 to +42 ps at tt, while the untrimmed offset
+       of the drawn core has a sigma of about 21 ps over 20 samples. A die
+       beyond the reach plus the 20 ps window cannot be trimmed into the
+       specification.
+     - trim prints its reach at the corner (the offsets at codes 0 and 15)
+       beside the untrimmed offset, and the share of dies that it covers is
+       stated. The devices that set the spread are not yet found.
+     - trim at every corner and over 20 samples at tt in CI. The cause stays
+       open as untrimmed_spread.
+   * - D3
+     - minor
+     - doc/corners.md describes commits older than the README's.
+     - make corners is rerun on the final circuits before release.
+     - doc/corners.md names one commit for all its tables (pending, with the
+       datasheet).
+   * - D4
+     - minor
+     - The open trim drift at ss_cold named low-threshold DN switches as its
+       lead, a device outside the specification's list.
+     - The next attempt stays within nfet_01v8 and pfet_01v8: the DN pair in
+       its own p-well with its body tied to ydn, or lock at a lower vctrl at
+       ss_cold.
+     - trim over 20 samples at ss_cold, recorded by make corners (pending,
+       trim_drift).
+   * - D5
+     - minor
+     - The crossings configuration sat in signoff/, where CI runs every
+       configuration whole, and run whole it would repeat every bench at six
+       more corners.
+     - It moved to scripts/crossings.toml, beside the script of make
+       corners that reads it.
+     - CI runs every configuration in signoff/. make corners.
+   * - E1
+     - serious
+     - A model comparison inside loop_word would add its own tables and model
+       run to CI's critical path and push loop_word past 110 minutes on a
+       slow host.
+     - loop_word gains nothing. The model is compared with loop_start's
+       six-cycle start in CI, and with loop_word's step once, outside CI.
+     - loop_start's model_agreement row at every corner; CI's time.
+   * - E2
+     - serious
+     - Tables from 0.2 V to vdda - 0.2 V with a model that stops outside
+       them cannot run the start from vctrl = 0, a clock loss or the
+       power-up.
+     - Tables from 0 V to vdda with f = 0 where the ring stops. The model
+       stops only outside 0 V to vdda. The power-up starts at ena's release
+       at the level that the bench's own bias simulation gives.
+     - model bench at every corner.
+   * - E3
+     - serious
+     - A logic bench with no_corners cannot simulate the model's tables.
+     - The logic bench's rows stand at tt alone and it simulates its own
+       tables there. no_corners stays with the flow.
+     - logic bench (pending).
+   * - E4
+     - serious
+     - Output phase within 2 degrees read as the first entry reads lock
+       during pull-in, and read as the last exit in a 20 us run it can
+       never fail.
+     - Lock is the last time that fb minus ref, less its final value,
+       exceeds 21.8 ps. The final value is the mean over the last 5 us of a
+       run of at least 40 us, whose spread there must stay within 0.5
+       degree.
+     - model bench; tests/test_settling.py.
+   * - E5
+     - serious
+     - The new measurement code had no tests, and a picker of the largest
+       error rather than the largest size reads +0.3 degree while a step
+       sits at -1.7.
+     - Short tests with a known 2 degree error, ref and fb swapped, the
+       worst placed first and last with its sign, and empty, truncated or
+       garbled logs.
+     - pytest in CI (tests/test_settling.py, tests/test_margin.py). The
+       flow report cases come with the flow (pending).
+   * - E6
+     - minor
+     - The flow would time vco_clk at a figure typed in from an old run.
+     - vco_clk at 650 MHz, the limit of the vco_fmax row.
+     - flow bench (pending).
+   * - E7
+     - minor
+     - Halving the V-to-I resistor would not move the margin, so a fault
+       built on it would not be caught.
+     - The model's circuit fault is C2 a decade high.
+     - tests/faults/filter_c2_decade.patch, rerun at every corner.

@@ -98,7 +98,7 @@ Each design failure met while building the macro, with its cause and fix.
 - The third attempt at the drift rebuilt pfd_split from inverters only. At 27 C and 1.8 V yup sits near 1.03 V and ydn near 0.75 V, so neither steering pair conducts where its gates cross near half supply, and each pump's charge runs from its dummy switch turning off to its output switch turning off: UP from up rising to upb rising, DN from dnb falling to dn falling. Each window therefore takes one edge from each side of a split, and UP against DN depends only on the mean delay of a rising and a falling edge through each side. The transmission gate that stood for an inverter on the true side did not follow an inverter's mean delay into the cold. The true side now has two inverters in its place, a1 on the complement side carries a drive's gate load (pfd_load) so that both sides have the same mean delay, and up, upb, dn and dnb each carry one UP and one DN switch gate (XMLUP, XMLUPB, XMLDN, XMLDNB in charge_pump). We judged the candidates on a copy of the extracted trim deck at code 8, by the offset at ss_cold less 1.07 times the offset at 27 C and 1.8 V, which is the trimmed offset of a trim without steps. It was 13.4 ps for the old split, -6.9 ps with out forced to vdda - outb, 7.5 ps with the two inverters alone, and -2.7, 1.8 and 1.5 ps with a 4/2 load on a1, a 6/3 load, and the 6/3 load with the switch gate loads. The nominal trimmed offset is now 1.1, 5.4 and 3.8 ps at tt, ss_cold and ff_hot (`signoff sim signoff/phaseloop.toml trim --corner X --samples 0`, commit 83f9c52). The trim bench printed upb against dn at half supply, which no longer describes the windows (DN read 34 ps wider than UP at the trim conditions and 66 ps at ss_cold while the offset moved by 3 ps). It now prints each window as the time with out high and outb low in its own split: 707.8 ps for UP and 709.6 ps for DN at the trim conditions, and 873.0 and 875.3 ps at ss_cold (`signoff sim signoff/phaseloop.toml trim --corner ss_cold --samples 0`), so the timing moves by 0.5 ps between them.
 - Taking the true side from the flop's qb through three inverters, which gives both sides the same structure, left the two sides 130 to 190 ps apart, since qb leads q at the set and lags it at the reset. The UP pair was then off for 180 ps at each edge and yup rose to 1.29 V at ss_cold, and without the weak latch the drift was 9.7 ps. That arrangement was dropped.
 - With the switch gate loads drawn after the four switches, the tracks of dn and upb grew, dn coupled 0.64 fF to vbp against 0.04 fF on dnb, and every DN edge kicked the UP cascode's gate. The untrimmed offset read 278 ps at tt. Each gate net now spans two neighbouring slots with its load, and dn, dnb, up and upb couple 0.22 to 0.24 fF each to vbp.
-- Over 20 mismatch samples the trimmed offset at ss_cold still spreads from -35.2 to 34.4 ps, 8 samples outside 20 ps (`signoff sim signoff/phaseloop.toml trim --corner ss_cold --samples 20`, commit 83f9c52), so the mismatch target is missed there. At ff_hot the 20 samples lie from 0.7 to 13.6 ps (the same command at ff_hot). The bench's split shows no clear cause. From the trim conditions to ss_cold the DN pulse grows 16 to 42 ps wider against UP, the dummy node's offset moves by 1.6 to 5.0 mV and UP minus DN moves by -119 to 26 nA, none of them in step with the drift. We reran four samples (seeds 9, 11, 12 and 19, which drifted by 28 to 34 ps either way) in batch, which gave their untrimmed offsets within 3 ps of the bench's, with the mismatch of chosen devices switched off through a copy of the FET models with MC_MM_SWITCH at 0. Their drift stayed without the mismatch of the pfd and of the bench's input buffers, and of the dummy-branch buffer too, fell to 1 to 11 ps without the DN switches' mismatch, and to 1.3 to 4.5 ps without the mismatch of all four switches. The DN switches cause the spread. At 27 C and 1.8 V they are in triode, with ydn 58 mV below cpout, and ydn follows the drain of the switch that is on. At ss_cold the gate drive above cpout is about one threshold, ydn sits 270 mV below cpout (0.62 V against 0.89 V), the switch that is on is near saturation, and ydn follows its gate, so the pair's threshold mismatch moves ydn at every steer. The trim at 27 C never sees that charge. DN switches of 4/0.15 with a 4/0.5 DN cascode moved the nominal drift to -14.6 ps and left two of the four samples at -32 and -37 ps, the smaller cascode alone gave -11.4 ps and -33 and -35 ps, and the 4/0.15 switches alone -2.2 ps and -23 and -21 ps on seeds 11 and 12 (-25 and -27 ps before). Low-threshold switches (nfet_01v8_lvt) at 1/0.15 keep ydn 170 mV below cpout at ss_cold, took the nominal drift to -1.2 ps and two of the four samples from 34 and 28 ps to 0.4 and -3.2 ps, but left the other two at -16 and -21 ps. At 4/0.15 the four samples drifted by -14.5 to -20 ps against -9.8 ps with nominal devices, so the spread closed to about 10 ps, but the split's balance would have to be set again around them. Low-threshold switches need an lvtn implant in the drawing and were not built, and they are the lead for the next attempt.
+- Over 20 mismatch samples the trimmed offset at ss_cold still spreads from -35.2 to 34.4 ps, 8 samples outside 20 ps (`signoff sim signoff/phaseloop.toml trim --corner ss_cold --samples 20`, commit 83f9c52), so the mismatch target is missed there. At ff_hot the 20 samples lie from 0.7 to 13.6 ps (the same command at ff_hot). The bench's split shows no clear cause. From the trim conditions to ss_cold the DN pulse grows 16 to 42 ps wider against UP, the dummy node's offset moves by 1.6 to 5.0 mV and UP minus DN moves by -119 to 26 nA, none of them in step with the drift. We reran four samples (seeds 9, 11, 12 and 19, which drifted by 28 to 34 ps either way) in batch, which gave their untrimmed offsets within 3 ps of the bench's, with the mismatch of chosen devices switched off through a copy of the FET models with MC_MM_SWITCH at 0. Their drift stayed without the mismatch of the pfd and of the bench's input buffers, and of the dummy-branch buffer too, fell to 1 to 11 ps without the DN switches' mismatch, and to 1.3 to 4.5 ps without the mismatch of all four switches. The DN switches cause the spread. At 27 C and 1.8 V they are in triode, with ydn 58 mV below cpout, and ydn follows the drain of the switch that is on. At ss_cold the gate drive above cpout is about one threshold, ydn sits 270 mV below cpout (0.62 V against 0.89 V), the switch that is on is near saturation, and ydn follows its gate, so the pair's threshold mismatch moves ydn at every steer. The trim at 27 C never sees that charge. DN switches of 4/0.15 with a 4/0.5 DN cascode moved the nominal drift to -14.6 ps and left two of the four samples at -32 and -37 ps, the smaller cascode alone gave -11.4 ps and -33 and -35 ps, and the 4/0.15 switches alone -2.2 ps and -23 and -21 ps on seeds 11 and 12 (-25 and -27 ps before). Low-threshold switches (nfet_01v8_lvt) at 1/0.15 keep ydn 170 mV below cpout at ss_cold, took the nominal drift to -1.2 ps and two of the four samples from 34 and 28 ps to 0.4 and -3.2 ps, but left the other two at -16 and -21 ps. At 4/0.15 the four samples drifted by -14.5 to -20 ps against -9.8 ps with nominal devices, so the spread closed to about 10 ps, but the split's balance would have to be set again around them. Low-threshold switches need an lvtn implant in the drawing, and nfet_01v8_lvt is not among the devices that the specification allows, so they were not built. The next attempt stays within nfet_01v8 and pfet_01v8. The pair is in triode only while cpout lies below vdda less its threshold with body effect, whatever its width, so only the threshold that the switches see or the locked vctrl can move it. The leads are the DN pair in a p-well of its own over deep n-well with its body tied to ydn (still nfet_01v8, about 0.1 to 0.15 V less threshold at ss_cold), or lock at a lower vctrl at ss_cold. The review of the drawn core (Design review, case D4) reports that the body tie alone on the schematic, with the pair's body simply tied to ydn and no well capacitance, moved the nominal trimmed offset at ss_cold from 9.8 to 3.4 ps but left eight mismatch samples spread from -25.7 to 32.8 ps against -23.8 to 38.2 ps, so the body alone does not close the spread and the cause needs a second look. That run is not part of this project's records.
 - In the clean-clone run of commit 5f6a731 the untrimmed offset over the 20 mismatch samples at tt spread from -38.9 to 53.3 ps (sigma 22.5 ps), against -17 to 32 ps (sigma 15 ps) on the schematic before the core was drawn, so 3 sigma misses the 35 ps budget. The trim brought every sample within -2.8 to 3.2 ps. The devices that set the wider spread were not looked for, and signoff/pending keeps it as untrimmed_spread.
 
 ## Whole-loop benches
