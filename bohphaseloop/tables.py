@@ -391,6 +391,25 @@ def read_pump(path):
     return table[:, :, 0], table[:, :, 1], table[:, :, 2], table[:, :, 3]
 
 
+def pump_at(pump, vctrl):
+    """UP and DN current at vctrl on both the V-to-I input and the pump output, bilinear in the table."""
+    inputs, outputs, up, down = pump
+    vin, vout = inputs[:, 0], outputs[0]
+    if not (vin[0] <= vctrl <= vin[-1] and vout[0] <= vctrl <= vout[-1]):
+        raise TableError(f"vctrl = {vctrl:.4f} V is outside the pump table")
+    row = min(np.searchsorted(vin, vctrl, side="right") - 1, len(vin) - 2)
+    column = min(np.searchsorted(vout, vctrl, side="right") - 1, len(vout) - 2)
+    across = (vctrl - vin[row]) / (vin[row + 1] - vin[row])
+    along = (vctrl - vout[column]) / (vout[column + 1] - vout[column])
+
+    def bilinear(current):
+        low = current[row, column] * (1 - along) + current[row, column + 1] * along
+        high = current[row + 1, column] * (1 - along) + current[row + 1, column + 1] * along
+        return float(low * (1 - across) + high * across)
+
+    return bilinear(up), bilinear(down)
+
+
 # PFD
 
 def _pwl(edges_ns, vdd, high_ns=2.0, ramp_ns=0.05):

@@ -26,7 +26,10 @@ RECORDED = [
     ("184 ns long-way step, word 0 to 1", "crossings", "loop_word", "ff_hot", [],
      ["step_error_deg", "locked_spread_deg"]),
     ("start vctrl 1 mV off the tuned value", "phaseloop", "loop_start", "tt", ["--at", "start_offset_mv=1,-1"],
-     ["start_offset_mv", "pfd_error_ns", "start_error_ns"]),
+     ["start_offset_mv", "pfd_error_ns", "start_error_ns", "model_difference_ns"]),
+    ("model on loop_word's step, against its word run", "crossings", "model_step", "tt", [],
+     ["model_step_error_deg", "transistor_step_error_deg"]
+     + [f"cycle{cycle}_{side}_ns" for cycle in range(1, 11) for side in ("model", "transistor")]),
 ]
 
 CONFIGS = {"phaseloop": "signoff/phaseloop.toml", "crossings": "scripts/crossings.toml"}

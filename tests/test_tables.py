@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from bohphaseloop import tables
 from bohphaseloop.tables import (TableError, filter_admittance, grid, merge_vco, read_pump, read_vco, solve_filter,
                                  write_pump, write_vco)
 
@@ -111,3 +112,13 @@ def test_grid_ends_on_the_supply():
     assert grid(1.8) == pytest.approx([0.05 * index for index in range(37)])
     assert grid(1.62)[-2:] == pytest.approx([1.6, 1.62])
     assert grid(1.98)[-2:] == pytest.approx([1.95, 1.98])
+
+
+def test_pump_at_reads_the_diagonal_bilinearly():
+    axis = np.array([0.0, 0.5, 1.0])
+    inputs, outputs = np.meshgrid(axis, axis, indexing="ij")
+    up = 1e-6 + 10e-6 * inputs + 1e-6 * outputs
+    down = 2e-6 + 4e-6 * inputs - 2e-6 * outputs
+    assert tables.pump_at((inputs, outputs, up, down), 0.8) == pytest.approx((9.8e-6, 3.6e-6))
+    with pytest.raises(tables.TableError):
+        tables.pump_at((inputs, outputs, up, down), 1.2)
