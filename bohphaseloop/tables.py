@@ -23,7 +23,7 @@ LONGEST_NS = 20000.0
 # filter solve
 LOW_HZ = 1e3
 HIGH_HZ = 10e6
-CHECK_HZ = 200e3
+MID_HZ = 200e3
 CHECK_TOLERANCE = 1e-3
 
 # PFD edges in ns, two coincident pairs and then each input alone
@@ -475,32 +475,27 @@ def filter_admittance(frequency, r, c1, c2):
     return 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r * c1)
 
 
-def solve_filter(low, high, tries=100, tolerance=1e-12):
+def solve_filter(low, high):
     """R, C1 and C2 from the admittance at two frequencies, each given as (f, Y).
 
-    C1 + C2 comes from the low frequency and R and C2 from the high one, where
-    omega R C1 >> 1. Each pass takes C2 from the last, so the split converges
-    to the exact values of the three-element network.
+    The conductance of the R C1 branch is w^2 a^2 / (R (1 + w^2 a^2)) with
+    a = R C1, so the ratio of the two conductances gives a, then R and C1,
+    and C2 is what is left of the susceptance at the high frequency. This is
+    exact for any C2. Both frequencies should lie where w a is not small,
+    because switch leakage adds its own conductance.
     """
     (f_low, y_low), (f_high, y_high) = low, high
     w_low, w_high = 2 * math.pi * f_low, 2 * math.pi * f_high
-    y_low, y_high = complex(y_low), complex(y_high)
-    c2 = 0.0
-    try:
-        for _ in range(tries):
-            # R + 1/(j w C1) is what is left once C2 is taken off
-            c1 = -1 / (w_low * (1 / (y_low - 1j * w_low * c2)).imag)
-            r = (1 / (y_high - 1j * w_high * c2)).real
-            branch = 1j * w_high * c1 / (1 + 1j * w_high * r * c1)
-            c2, last = (y_high - branch).imag / w_high, c2
-            if abs(c2 - last) <= tolerance * abs(c2):
-                break
-        else:
-            raise ValueError(f"the filter solve did not settle in {tries} passes")
-        c1 = -1 / (w_low * (1 / (y_low - 1j * w_low * c2)).imag)
-        r = (1 / (y_high - 1j * w_high * c2)).real
-    except ZeroDivisionError:
-        raise ValueError("the admittance has no capacitive part to solve for") from None
+    g_low, g_high = complex(y_low).real, complex(y_high).real
+    if not (0 < g_low < g_high and w_low < w_high):
+        raise ValueError(f"conductances {g_low:.4g} and {g_high:.4g} S do not rise with frequency")
+    ratio = g_low / g_high
+    square = (w_low ** 2 - ratio * w_high ** 2) / (w_low ** 2 * w_high ** 2 * (ratio - 1))
+    if not square > 0:
+        raise ValueError("the admittance has no R C1 branch to solve for")
+    r = w_high ** 2 * square / ((1 + w_high ** 2 * square) * g_high)
+    c1 = math.sqrt(square) / r
+    c2 = (complex(y_high).imag - w_high * c1 / (1 + w_high ** 2 * square)) / w_high
     if not (r > 0 and c1 > 0 and c2 > 0):
         raise ValueError(f"the filter solve gave R {r:.4g}, C1 {c1:.4g}, C2 {c2:.4g}")
     return r, c1, c2
@@ -509,7 +504,7 @@ def solve_filter(low, high, tries=100, tolerance=1e-12):
 def filter_values(corner, folder):
     """R, C1 and C2 from the kit at the corner, and the precharge level."""
     analyses = []
-    for label, frequency in (("low", LOW_HZ), ("high", HIGH_HZ), ("check", CHECK_HZ)):
+    for label, frequency in (("low", LOW_HZ), ("high", HIGH_HZ), ("mid", MID_HZ)):
         analyses += [f"ac lin 1 {frequency:g} {frequency:g}",
                      f"let y_{label} = i(vsense) / v(vctrl)",
                      f"let y_{label}_re = real(y_{label})",
@@ -517,7 +512,7 @@ def filter_values(corner, folder):
                      f"print y_{label}_re", f"print y_{label}_im"]
     deck = FILTER_DECK.format(**_deck_fields(corner), analyses="\n".join(analyses))
     values = run(deck, folder, "filter")
-    names = ["precharge_v", "precharge_zero_v"] + [f"y_{label}_{part}" for label in ("low", "high", "check")
+    names = ["precharge_v", "precharge_zero_v"] + [f"y_{label}_{part}" for label in ("low", "high", "mid")
                                                  for part in ("re", "im")]
     missing = [name for name in names if name not in values]
     if missing:
@@ -527,13 +522,13 @@ def filter_values(corner, folder):
         return complex(values[f"y_{label}_re"], values[f"y_{label}_im"])
 
     try:
-        r, c1, c2 = solve_filter((LOW_HZ, admittance("low")), (HIGH_HZ, admittance("high")))
+        r, c1, c2 = solve_filter((MID_HZ, admittance("mid")), (HIGH_HZ, admittance("high")))
     except ValueError as problem:
         raise SimulationError(str(problem)) from None
-    check = admittance("check")
-    error = abs(filter_admittance(CHECK_HZ, r, c1, c2) - check) / abs(check)
+    check = admittance("low")
+    error = abs(filter_admittance(LOW_HZ, r, c1, c2) - check) / abs(check)
     if error > CHECK_TOLERANCE:
-        raise SimulationError(f"R, C1 and C2 miss the admittance at {CHECK_HZ:g} Hz by {error:.2e}")
+        raise SimulationError(f"R, C1 and C2 miss the admittance at {LOW_HZ:g} Hz by {error:.2e}")
     return {"r_ohm": r, "c1_f": c1, "c2_f": c2, "precharge_v": values["precharge_v"],
             "precharge_zero_v": values["precharge_zero_v"]}
 

@@ -18,7 +18,7 @@ R, C1, C2 = 17.6e3, 49e-12, 2.7e-12
 # filter solve
 
 @pytest.mark.parametrize("r, c1, c2", [(R, C1, C2), (R * 1.14, C1 * 1.115, C2 * 1.115),
-                                       (R * 0.86, C1 * 0.885, C2 * 0.9)])
+                                       (R * 0.86, C1 * 0.885, C2 * 0.9), (R, C1, 10 * C2)])
 def test_filter_solve_is_exact_on_its_own_network(r, c1, c2):
     low, high = 1e3, 10e6
     found = solve_filter((low, filter_admittance(low, r, c1, c2)), (high, filter_admittance(high, r, c1, c2)))
