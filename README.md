@@ -25,6 +25,20 @@ One count of reference delay moves the output by 51/64 of a cycle, so the output
 | phase_control | rtl/phase_control.sv, phase_counter.sv, phase_channel.sv | shared 6-bit counter, word register loaded at wrap, L_in = 59 L_out mod 64, compare registered one count ahead, ref = clk320 through the kit's clock gate sky130_fd_sc_hd__dlclkp_1 |
 | feedback_divider | rtl/feedback_divider.sv, divider_ring.sv | divide by 51 in a Johnson ring, fb from the kit flop sky130_fd_sc_hd__dfrtp_1 that ends it, held while en is low |
 
+## Loop model
+
+The rows that need long settling runs (phase margin, lock time and the 64-word sweep) are judged on a real-number SystemVerilog model of the loop in Icarus, one module a block in model/. It runs the product RTL of phase_control and feedback_divider with the kit's functional cell models, so the reference and divider edges are those of the logic. The PFD sets UP and DN after its measured delays and clears both one reset overlap after the later one. The pump's current is read from a table of UP and DN current against both the pump output and the V-to-I input, so the current follows vctrl through the long-way step and keeps its floor at vctrl = 0. The filter is solved exactly between changes of pump current, since its charge-weighted mean ramps and the voltage across R relaxes with one time constant. The VCO phase is the integral of f(vctrl) from a measured table, with each edge placed inside its step.
+
+Every table comes from ngspice at the corner in the same bench run (bohphaseloop/tables.py): f(vctrl) of the loaded VCO from 0 V to vdda (0 where the ring stops), both pump currents on a 0.05 V grid in both voltages, the PFD's overlap and delays with the pump as load, R, C1 and C2 solved from the filter's admittance, the precharge level, and the power-on delay of bias with en tied high. The model stops with an error when vctrl leaves 0 V to vdda.
+
+| Figure | How it is taken |
+|---|---|
+| phase_margin_deg | continuous-time margin of Icp Kvco Z(s) / (51 s) at the table's locked point; printed beside it are the margin with half a reference period of delay (sampled_margin_deg), the margins with the loop gain at 0.8 and 1.2, and the slowest closed-loop pole over those gains (slow_pole_per_s) |
+| lock_us | from en rising with the filter precharged to the last reference edge at which fb minus ref, less its final value, exceeds 2 degrees of output (21.8 ps); the final value is the mean over the last 5 us of a 45 us run, whose spread there must stay within 0.5 degree |
+| lock_power_up_us, lock_clock_loss_us, lock_from_zero_us | by the same rule: from vdda at 90% with en tied high (the model starts at ena's release with the filter where the bias simulation left it), from the return of clk320 after 100 us without it, and from vctrl = 0 with en high; printed only |
+| word_error_deg | words 1 to 63 and back to 0, each loaded 8.2 us after the last, the output phase 8 us after each load against its target from word 0; the size of the worst error, with its sign and word printed beside it, and the five long-way steps named |
+| model_difference_ns | loop_start runs the model on its own start (the same vctrl, fb 2 ns late) from tables that it simulates itself, with the tuning search's points added to the VCO table, and compares the PFD error after six reference cycles |
+
 ## Ports of the analog top level
 
 | Port | Direction | Function |

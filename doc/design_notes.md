@@ -204,3 +204,22 @@ The clean-clone `.ci/run` of commit d6c8e05, with these changes, took 94 minutes
 Every other bench had finished after about 25 minutes, and loop_word's two runs then had the machine to themselves. Its word run needs 8.87 us of simulated time, of which 8 us follow the change, so on this machine CI cannot come near 45 minutes while word_step is run on transistors in CI.
 
 The whole-loop numerics are unchanged but for the solver, and the merged netlist is exact at nominal devices, so the convergence record of loop_word above (25 and 12.5 ps, commit ec5db7c) still describes the step and reltol. It was not repeated on the present circuits, since a run at 12.5 ps would take about three hours here. loop_start at tt was rerun at 12.5 ps on commit d6c8e05 (`signoff sim signoff/phaseloop.toml loop_start --corner tt` on a copy with MAX_STEP halved), and read pfd_error_ns 0.2622 against 0.2547 at 25 ps in the d6c8e05 CI run, locked_vctrl_v 0.76544 against 0.76547, and vco_fmax_mhz 569.18 against 568.65.
+
+## Trim reach
+
+The trim bench prints the offset at codes 0 and 15 beside the untrimmed offset (reach_code0_ps and reach_code15_ps). Over the 20 mismatch samples at tt the untrimmed offset spreads from -33.0 to 42.4 ps with a mean of 8.7 ps and a sigma of 21.2 ps, and code 0 moves a die's offset by -47.1 to -52.8 ps (mean -49.6 ps) and code 15 by +39.1 to +44.1 ps (mean +42.2 ps) (`signoff sim signoff/phaseloop.toml trim --corner tt`, commit 10a2d27). A die then trims into 20 ps when its untrimmed offset lies within -62.2 to 69.6 ps, which is 3.34 sigma above the mean and 2.87 sigma below it. That covers 99.75% of dies, so about 2.5 in 1000 per channel, and 7 in 1000 for three channels, are out of reach. The devices that set the spread are not yet found (signoff/pending, untrimmed_spread).
+
+## Loop model and its tables
+
+- The first solve of R, C1 and C2 iterated C2 out of the admittance at 10 MHz, which assumed omega R C1 much larger than C2's share. With C2 a decade high, as in the planted fault, it did not settle in 100 passes and the model bench exited with an error, which signoff would count as no catch. The solve is now in closed form: the ratio of the R C1 branch's conductance at 200 kHz and 10 MHz gives R C1, then R, C1 and C2 follow, exact for any C2. The admittance at 1 kHz checks the result. With the fault the bench reads phase_margin_deg 28.18 at tt (`signoff sim signoff/phaseloop.toml model --corner tt` on a patched copy).
+- The pump table's two nested DC sweeps took about 160 s of CPU at tt, since under signoff's start-up file ngspice solved every point from its initial guess with about 300 Newton iterations. The pump deck holds one XSPICE pull-up that drives nothing, after which each point started from the last one and the sweeps took about 6 s. One 37-point sweep read the same currents either way within 3e-5 relative. Decks that also run a transient must not do this, because XSPICE devices tighten ngspice's transient tolerance.
+- Low frequencies need long windows. The VCO table runs every point in one ngspice session from vdda down, sizes each window from the frequency just above it and runs a point again with a longer window when it holds too few periods. Windows of up to 150 ns use the 25 ps largest step of the tuning search, which covers every point from 0.70 V up at tt, and agree with tune.frequency there within 0.13 ppm. Longer windows take 3000 steps, which moves f by -177 ppm at 0.60 V, -310 ppm at 0.55 V and -0.18% at 0.50 V against a 25 ps step. At tt the ring runs from 0.40 V (1.2 MHz) up and reads 0 at 0.35 V and below.
+- The model's fb edge comes 0.1 ns after its VCO edge, the functional delay of the kit flop model at the project's UNIT_DELAY, while ref follows clk320 at once. Both fb minus ref figures of the model carry that delay, and loop_start places the model's start from the model's own first fb edge, so its comparison does not.
+- Runs from vctrl = 0 with en high and after a 100 us loss of clk320 lock in 28.4, 46.4 and 17.8 us (from zero) and 28.4, 46.6 and 17.8 us (after the clock's return) at tt, ss_cold and ff_hot, longer than the 20 us of the lock_time row, which counts from en. The pump's floor current (1.17 uA at tt) charges C1 to the V-to-I threshold first. The power-on detector keeps the precharge on at a power-up, and the model then locks 5.9, 9.8 and 5.2 us after vdda reaches 90% (`signoff sim signoff/phaseloop.toml model --corner X`, commit fdad367).
+
+The model bench at tt was run once more outside CI with every largest step halved: the model's step from 3.125 to 1.5625 ns, the tuning search and the VCO table from 25 to 12.5 ps (6000 steps for the long windows), the PFD deck from 5 to 2.5 ps and the power-on deck from 20 to 10 ns (`signoff sim signoff/phaseloop.toml model --corner tt` on a copy of commit fdad367 with those constants changed).
+
+| Largest steps | phase_margin_deg | lock_us | word_error_deg | step_0_1_error_deg | lock_power_up_us | CPU time (s) |
+|---|---|---|---|---|---|---|
+| as in CI | 63.035 | 4.2069 | 0.01596 | 0.01376 | 5.9425 | 88 |
+| halved | 63.037 | 4.2069 | 0.01704 | 0.01468 | 5.9450 | 141 |
