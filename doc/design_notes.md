@@ -223,3 +223,19 @@ The model bench at tt was run once more outside CI with every largest step halve
 |---|---|---|---|---|---|---|
 | as in CI | 63.035 | 4.2069 | 0.01596 | 0.01376 | 5.9425 | 88 |
 | halved | 63.037 | 4.2069 | 0.01704 | 0.01468 | 5.9450 | 141 |
+
+loop_start at tt was run once more outside CI with the same steps halved, which also halves the largest step of its transistor runs (`signoff sim signoff/phaseloop.toml loop_start --corner tt` on that copy).
+
+| Largest steps | pfd_error_ns | model_cycle6_error_ns | model_difference_ns | CPU time (s) |
+|---|---|---|---|---|
+| as in CI | 0.2560 | -0.2342 | 0.0218 | 408 |
+| halved | 0.2622 | -0.2336 | 0.0286 | 584 |
+
+The model was compared with loop_word's 184 ns step at tt by scripts/model_step.py (`signoff sim scripts/crossings.toml model_step --corner tt`, commit e0a9c93), on the word run of `signoff sim signoff/phaseloop.toml loop_word --corner tt` at commit 1d22ecf, whose circuits are the present ones. make corners makes the same comparison after its own signoff run. The first ten PFD errors after the move, fb minus ref in ns, are below. DN is on for the whole 184 ns of the first late edge, which takes about 35 output cycles off the VCO, so fb then comes about 120 ns after ref.
+
+| Cycle | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| model | 115.05 | -84.95 | -8.93 | 27.03 | 32.38 | 28.90 | 23.08 | 17.38 | 12.65 | 8.99 |
+| transistors | 122.42 | -77.58 | 2.62 | 31.91 | 39.38 | 36.90 | 30.77 | 23.19 | 16.10 | 10.24 |
+
+The model reads a step error of 0.0138 degrees 8 us after the change, against 0.0081 degrees on transistors (step_error_deg of that loop_word run), both far inside the 1.5 degree limit. The model's errors run 4 to 11 ns below the transistors' in cycles 2 to 9, so it settles this step a little faster than the circuit.
