@@ -238,4 +238,4 @@ The model was compared with loop_word's 184 ns step at tt by scripts/model_step.
 | model | 115.05 | -84.95 | -8.93 | 27.03 | 32.38 | 28.90 | 23.08 | 17.38 | 12.65 | 8.99 |
 | transistors | 122.42 | -77.58 | 2.62 | 31.91 | 39.38 | 36.90 | 30.77 | 23.19 | 16.10 | 10.24 |
 
-The model reads a step error of 0.0138 degrees 8 us after the change, against 0.0081 degrees on transistors (step_error_deg of that loop_word run), both far inside the 1.5 degree limit. The model's errors run 4 to 11 ns below the transistors' in cycles 2 to 9, so it settles this step a little faster than the circuit.
+The model reads a step error of 0.0138 degrees 8 us after the change, against 0.0081 degrees on transistors (step_error_deg of that loop_word run), both far inside the 1.5 degree limit. The model's errors run 3 to 12 ns below the transistors' in cycles 1 to 9, so it settles this step a little faster than the circuit.
