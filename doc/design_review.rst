@@ -351,5 +351,8 @@ specification and the lock, which gave E1 to E7.
      - minor
      - Halving the V-to-I resistor would not move the margin, so a fault
        built on it would not be caught.
-     - The model's circuit fault is C2 a decade high.
-     - tests/faults/filter_c2_decade.patch, rerun at every corner.
+     - The model's circuit fault moves the margin. C2 a decade high left
+       the loop ringing at ss_cold, so the bench failed where its row
+       should, and the fault is the filter resistor at half its length
+       (about 44 degrees).
+     - tests/faults/filter_r_half.patch, rerun at every corner.

@@ -211,7 +211,8 @@ The trim bench prints the offset at codes 0 and 15 beside the untrimmed offset (
 
 ## Loop model and its tables
 
-- The first solve of R, C1 and C2 iterated C2 out of the admittance at 10 MHz, which assumed omega R C1 much larger than C2's share. With C2 a decade high, as in the planted fault, it did not settle in 100 passes and the model bench exited with an error, which signoff would count as no catch. The solve is now in closed form: the ratio of the R C1 branch's conductance at 200 kHz and 10 MHz gives R C1, then R, C1 and C2 follow, exact for any C2. The admittance at 1 kHz checks the result. With the fault the bench reads phase_margin_deg 28.18 at tt (`signoff sim signoff/phaseloop.toml model --corner tt` on a patched copy).
+- The first solve of R, C1 and C2 iterated C2 out of the admittance at 10 MHz, which assumed omega R C1 much larger than C2's share. With C2 a decade high, the first planted fault, it did not settle in 100 passes and the model bench exited with an error, which signoff would count as no catch. The solve is now in closed form: the ratio of the R C1 branch's conductance at 200 kHz and 10 MHz gives R C1, then R, C1 and C2 follow, exact for any C2. The admittance at 1 kHz checks the result. With C2 a decade high the bench then read phase_margin_deg 28.18 at tt (`signoff sim signoff/phaseloop.toml model --corner tt` on a patched copy).
+- In the first clean-clone CI run with the model (commit 3bca820), the C2 fault failed phase_margin at tt and ff_hot, but at ss_cold the loop with 28 degrees of margin and about 16 sampled degrees was still ringing at the end of the 45 us lock run. fb minus ref spread by 48.8 ps over its last 5 us, so the bench exited with an error, and signoff counts a run without a value as no catch. The planted fault is now the filter resistor at half its length, which the model bench reads as 43.9, 45.8 and 43.7 degrees at tt, ss_cold and ff_hot while every lock run settles (`signoff sim signoff/phaseloop.toml model --corner X` on patched copies of commit 3bca820). The lock run keeps its 45 us and its settling check.
 - The pump table's two nested DC sweeps took about 160 s of CPU at tt, since under signoff's start-up file ngspice solved every point from its initial guess with about 300 Newton iterations. The pump deck holds one XSPICE pull-up that drives nothing, after which each point started from the last one and the sweeps took about 6 s. One 37-point sweep read the same currents either way within 3e-5 relative. Decks that also run a transient must not do this, because XSPICE devices tighten ngspice's transient tolerance.
 - Low frequencies need long windows. The VCO table runs every point in one ngspice session from vdda down, sizes each window from the frequency just above it and runs a point again with a longer window when it holds too few periods. Windows of up to 150 ns use the 25 ps largest step of the tuning search, which covers every point from 0.70 V up at tt, and agree with tune.frequency there within 0.13 ppm. Longer windows take 3000 steps, which moves f by -177 ppm at 0.60 V, -310 ppm at 0.55 V and -0.18% at 0.50 V against a 25 ps step. At tt the ring runs from 0.40 V (1.2 MHz) up and reads 0 at 0.35 V and below.
 - The model's fb edge comes 0.1 ns after its VCO edge, the functional delay of the kit flop model at the project's UNIT_DELAY, while ref follows clk320 at once. Both fb minus ref figures of the model carry that delay, and loop_start places the model's start from the model's own first fb edge, so its comparison does not.
