@@ -53,7 +53,7 @@ Every table comes from ngspice at the corner in the same bench run (bohphaseloop
 
 ## Results
 
-Every figure below comes from `signoff run` in `make check`, run by `.ci/run` in a clean clone of commit d6c8e05 with ../shared beside it, unless the row says otherwise. That run took 94 minutes on 8 cores of a machine several times slower than the one of the earlier runs, and loop_word alone took 84 of them. It ended SIGNOFF OPEN for signoff/phaseloop.toml, every failure being a row of the loop model or the logic flow in `signoff/pending`, and SIGNOFF PASS for signoff/core.toml, with both planted faults caught. The benches of signoff/phaseloop.toml simulate pfd as extracted from its drawn layout and charge_pump as extracted with its parallel mirror units merged (wiring capacitance only), and bias, vco and loop_filter as schematics, with the top level's estimated wire loads between the cells. signoff labels such figures "on the schematic", because the macro's own top level is not drawn. Mismatch rows are 20 fixed-seed samples at tt.
+Every figure below comes from `signoff run` in `make check`, run by `.ci/run` in a clean clone of commit ae60733 with ../shared beside it, unless the row says otherwise. It ended SIGNOFF OPEN for signoff/phaseloop.toml, every failure being a row of the logic bench or the logic flow in `signoff/pending`, and SIGNOFF PASS for signoff/core.toml, with all three planted faults caught. The benches of signoff/phaseloop.toml simulate pfd as extracted from its drawn layout and charge_pump as extracted with its parallel mirror units merged (wiring capacitance only), and bias, vco and loop_filter as schematics, with the top level's estimated wire loads between the cells. signoff labels such figures "on the schematic", because the macro's own top level is not drawn. Rows marked model come from the loop model, fed by tables that its bench simulates from those same netlists at the corner. Mismatch rows are 20 fixed-seed samples at tt.
 
 | Row | Specification | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -62,8 +62,12 @@ Every figure below comes from `signoff run` in `make check`, run by `.ci/run` in
 | spo_untrimmed (ps) | printed | 8.1 | 15.1 | 14.2 |
 | pump_match (%) | at most 2 | 0.047 | 0.064 | 0.051 |
 | pump_floor (%) | at least 5 | 12.2 | 8.2 | 14.2 |
-| six_cycle_error (ns) | at most 1 | 0.25 | 0.28 | 0.12 |
-| word_step (deg) | at most 1.5 | 0.009 | | |
+| six_cycle_error (ns) | at most 1 | 0.25 | 0.29 | 0.13 |
+| model_agreement (ns) | at most 0.25 | 0.021 | 0.036 | 0.012 |
+| phase_margin (deg, model) | at least 50 | 63.0 | 63.6 | 63.0 |
+| lock_time (us, model) | at most 20 | 4.2 | 6.4 | 4.6 |
+| word_error (deg, model) | at most 1.5 | 0.016 | 0.29 | 0.0014 |
+| word_step (deg) | at most 1.5 | 0.035 | | |
 | analog_power (mW) | at most 1.5 | 0.31 | | |
 | pump_buffer_stability (deg) | at least 60 | 91 | 86 | 92 |
 | bias_start (us) | at most 5 | 0.00 | 0.00 | 0.00 |
@@ -75,7 +79,22 @@ Every figure below comes from `signoff run` in `make check`, run by `.ci/run` in
 | power_on_release (V, project row) | 1.1 to 1.5 | 1.34 | 1.32 | 1.38 |
 | power_on_release_mismatch (V, project row, 20 samples) | 1.1 to 1.5 | 1.27 to 1.38 | | |
 
-The drawn core alone (signoff/core.toml, signoff's own extraction with every unit a device, run of d6c8e05):
+The model bench also prints the figures below in the same run. The sampled margin takes half a reference period of delay off the continuous one, and the slowest pole is taken over the loop gain at 0.8, 1.0 and 1.2 of nominal with the corner's own R and C. The lock times other than lock_time are printed only, and lock_power_up_us counts from vdda at 90%.
+
+| Figure (model) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sampled_margin_deg | 42.0 | 44.6 | 36.6 |
+| margin at 0.8 and 1.2 of the loop gain (deg) | 61.2, 63.9 | 62.1, 64.1 | 61.1, 63.9 |
+| crossover_khz | 585 | 526 | 732 |
+| slow_pole_per_s | 1.55e6 | 1.43e6 | 1.94e6 |
+| lock_power_up_us | 5.9 | 9.8 | 5.2 |
+| lock_clock_loss_us, after 100 us without clk320 | 28.4 | 46.6 | 17.8 |
+| lock_from_zero_us, vctrl = 0 with en high | 28.4 | 46.4 | 17.8 |
+| worst long-way step, words 12 to 13 (deg) | 0.016 | 0.29 | 0.0014 |
+
+The trim's reach at tt runs from -41.6 ps (code 0) to +50.5 ps (code 15) against the untrimmed 8.1 ps. Over the 20 samples at tt the untrimmed offset has a sigma of 21.2 ps, and the reach covers dies whose untrimmed offset lies within -62.2 to 69.6 ps, 99.75% of them, so about 2.5 in 1000 per channel cannot be trimmed into 20 ps (doc/design_notes.md, Trim reach).
+
+The drawn core alone (signoff/core.toml, signoff's own extraction with every unit a device, same run):
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -85,14 +104,33 @@ The drawn core alone (signoff/core.toml, signoff's own extraction with every uni
 | pfd_skew_complement, UPB fall minus DNB fall (ps) | within 10 | -1.1 | 0.0 | -1.8 |
 | DRC (KLayout deck and Magic), LVS | clean | pfd 1036 um2, 92 devices matched | charge_pump 19,217 um2, 58 devices matched once parallel units merge | |
 
-The trim bench also prints each pump's charge window. At ss_cold they are 873.0 ps for UP and 875.3 ps for DN, against 707.8 and 709.6 ps at the trim conditions, so the PFD's timing moves the trimmed offset by well under a picosecond. bias_startup prints the supply where ena falls again on a falling supply, 1.18 to 1.27 V, about 115 mV below the release. doc/corners.md, written by make corners, holds the crossings and the runs too long for CI. Its sign-off table is that of the ec5db7c run and its crossings and recorded runs are from commit 923bae5, all before the changes above. On the present circuits, 20 mismatch samples give a trimmed offset of -35.2 to 34.4 ps at ss_cold (8 samples outside 20 ps) and 0.7 to 13.6 ps at ff_hot (`signoff sim signoff/phaseloop.toml trim --corner X --samples 20`, commit 83f9c52, whose pfd and charge_pump are those of 5f6a731, with every mirror unit drawn on its own), and the release lies within 1.25 to 1.42 V over 20 samples at tt, ss_cold and ff_hot (`signoff sim signoff/phaseloop.toml bias_startup --corner X --samples 20`, commit f012390, whose bias is that of 5f6a731).
+The trim bench also prints each pump's charge window. At ss_cold they are 873.0 ps for UP and 875.3 ps for DN, against 707.8 and 709.6 ps at the trim conditions, so the PFD's timing moves the trimmed offset by well under a picosecond. bias_startup prints the supply where ena falls again on a falling supply, 1.18 to 1.27 V, about 115 mV below the release. doc/corners.md, written by make corners, holds the crossings and the runs too long for CI. Its sign-off table is that of the ec5db7c run and its crossings and recorded runs are from commit 923bae5, all before the changes above. On the present circuits, 20 mismatch samples give a trimmed offset of -35.2 to 34.4 ps at ss_cold (8 samples outside 20 ps) and 0.7 to 13.6 ps at ff_hot (`signoff sim signoff/phaseloop.toml trim --corner X --samples 20`, commit 83f9c52, whose pfd and charge_pump are those of 5f6a731, with every mirror unit drawn on its own), and the release lies within 1.25 to 1.42 V over 20 samples at tt, ss_cold and ff_hot (`signoff sim signoff/phaseloop.toml bias_startup --corner X --samples 20`, commit f012390, whose bias is that of 5f6a731). The model's step error on loop_word's 184 ns step at tt is 0.014 degree against 0.008 on transistors, and its PFD errors in the ten cycles after the move run 3 to 12 ns below the transistors' (doc/design_notes.md, Loop model and its tables).
 
 These runs do not cover:
 - wire resistance in the drawn cells (extraction is capacitance only), or any drawn wire between the cells and the rest of the macro;
 - mismatch of each unit of the pump's mirrors in the macro's runs, since each merged group of units takes one draw with the spread of their mean;
-- the loop model, so phase_margin, lock_time, word_error and model_agreement have no figure;
-- mismatch anywhere but the trim and the power-on release at tt in CI, and the word step anywhere but tt;
+- mismatch anywhere but the trim and the power-on release at tt in CI, and the word step on transistors anywhere but tt;
+- mismatch, noise, charge injection and the trim code in the loop model, whose tables hold nominal devices at trim code 8;
+- the model against the transistors beyond the six-cycle start in CI and loop_word's step at tt, recorded once outside CI;
 - noise in the time domain, since ngspice's devices are silent in transient.
+
+## Run time
+
+The clean-clone `.ci/run` of commit ae60733 took 31.7 minutes on 8 cores of a host on which vco_noise's analysis at tt took 40.8 s (29 s on the fastest host seen and about 80 s on a slow one). signoff starts loop_word first, and every other bench of both configurations finished while it ran. signoff runs the planted faults after all the rows, and they added 3.7 minutes at the end.
+
+| Bench | Corner | Wall time (s) | minutes |
+|---|---|---|---|
+| loop_word | tt | 1674 (3105 s of CPU in two runs) | 110 |
+| loop_start | tt, ss_cold, ff_hot | 469, 453, 457 | 30 |
+| model | tt, ss_cold, ff_hot | 107, 121, 115 | 4 |
+| trim, nominal | tt, ss_cold, ff_hot | 72, 108, 131 | 8 |
+| cp_compliance | tt, ss_cold, ff_hot | 43, 56, 48 | 5 |
+| pfd_rearm | tt, ss_cold, ff_hot | 43, 45, 49 | 4 |
+| vco_noise | tt, ss_cold, ff_hot | 41, 38, 40 | 3 |
+| bias_startup, cp_buffer | each corner | 9 at most | 1 |
+| planted faults of signoff/phaseloop.toml | tt, ss_cold, ff_hot | 220 in all | |
+
+On a slow host loop_word takes about 80 minutes alone, so CI takes about 90 minutes there and misses its 30-minute aim (signoff/pending, ci_time). doc/design_notes.md keeps the times of earlier runs.
 
 ## Running it
 

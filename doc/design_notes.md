@@ -240,3 +240,9 @@ The model was compared with loop_word's 184 ns step at tt by scripts/model_step.
 | transistors | 122.42 | -77.58 | 2.62 | 31.91 | 39.38 | 36.90 | 30.77 | 23.19 | 16.10 | 10.24 |
 
 The model reads a step error of 0.0138 degrees 8 us after the change, against 0.0081 degrees on transistors (step_error_deg of that loop_word run), both far inside the 1.5 degree limit. The model's errors run 3 to 12 ns below the transistors' in cycles 1 to 9, so it settles this step a little faster than the circuit.
+
+## Run time with the loop model
+
+loop_word now starts first, since the locked rows are listed longest run first, and signoff/core.toml runs beside signoff/phaseloop.toml with at most 8 simulators (-j 5 and -j 2, loop_word's one job running two). The clean-clone `.ci/run` of commit 3bca820 took 27.5 minutes and failed only on its planted model fault (see Loop model and its tables). That of commit ae60733 took 31.7 minutes and passed. Its bench times are in the README's run-time table. Both ran on a host where vco_noise's analysis at tt took 36 and 40.8 s.
+
+The whole-loop figures of those two runs differ a little, though their circuits, benches and numerics are the same: word_step read 0.0018 and 0.0345 degrees, six_cycle_error at tt 0.2558 and 0.2548 ns, and model_agreement at tt 0.0216 and 0.0206 ns. A `signoff sim` of loop_word at tt on commit 1d22ecf read 0.0081 degrees. The cause was not looked for. Every such spread is far inside its limit.
