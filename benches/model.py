@@ -61,7 +61,9 @@ def main():
     loads = [(first_load + index * DWELL_NS, word) for index, word in enumerate(words)]
     sweep = run("sweep", loads[-1][0] + DWELL_NS, en_ns=ENABLE_NS, words=loads)
     enable = settle(sweep, ENABLE_NS, first_load)
-    errors = settling.word_errors(sweep["frame_time"], sweep["frame_phase"], sweep["words"] or loads)
+    if [word for _, word in sweep["words"]] != words:
+        raise settling.SettlingError("the model's log does not hold every word load")
+    errors = settling.word_errors(sweep["frame_time"], sweep["frame_phase"], sweep["words"])
     worst_word, worst_error = settling.worst_word(errors)
 
     # power-up with en tied high, from ena's release with the filter where the bias left it
