@@ -39,22 +39,12 @@ class TableError(ValueError):
     """A table file that is missing, incomplete or garbled."""
 
 
-# The VCO as tune.DECK loads it. vctrl is set with alter before each run.
+# The VCO as the tuning search loads it. vctrl is set with alter before each run.
 VCO_DECK = """* loaded vco over vctrl
 {header}
 {netlist}
 .include {cells}
-vsupply vdda 0 {{vdd}}
-vlogic vccd 0 {{vdig}}
-vset vset 0 0
-rset vset vctrl 10k
-xbias vdda 0 vdda ibuf imin ena bias
-xvco vdda 0 vctrl imin iref out vco
-vibuf ibuf 0 0.6
-viref iref 0 0.6
-xclk out 0 0 vccd vccd vco_clk sky130_fd_sc_hd__buf_2
-xout out 0 0 vccd vccd lo sky130_fd_sc_hd__buf_2
-.ic v(xbias.ready)={{vdd}}
+{load}
 {numerics}
 .end
 """
@@ -284,7 +274,7 @@ def _ring(session, index, vctrl, vdd, guess_hz):
 def vco_points(corner, folder):
     """(vctrl, f) of the loaded VCO over the grid, in one ngspice session, vctrl ascending."""
     vdd = corner["vdd"]
-    deck = VCO_DECK.format(**_deck_fields(corner), numerics=tune.NUMERICS)
+    deck = VCO_DECK.format(**_deck_fields(corner), load=tune.LOADED_VCO.format(vctrl=0), numerics=tune.NUMERICS)
     points = []
     # From the top down, so each window is sized from the frequencies just above it.
     with Session(deck, folder, "vco") as session:

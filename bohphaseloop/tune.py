@@ -21,14 +21,11 @@ MAX_STEP = "25p"
 CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # The VCO as the loop sees it: bias for imin, out loaded by the two
-# buffers of the top level, iref sunk at a pump-like level.
-DECK = """* loaded vco at vctrl = {vctrl:.6f}
-{header}
-{netlist}
-.include {cells}
-vsupply vdda 0 {{vdd}}
+# buffers of the top level, iref sunk at a pump-like level. The block tables
+# load it the same way.
+LOADED_VCO = """vsupply vdda 0 {{vdd}}
 vlogic vccd 0 {{vdig}}
-vset vset 0 {vctrl:.6f}
+vset vset 0 {vctrl}
 rset vset vctrl 10k
 xbias vdda 0 vdda ibuf imin ena bias
 xvco vdda 0 vctrl imin iref out vco
@@ -36,7 +33,13 @@ vibuf ibuf 0 0.6
 viref iref 0 0.6
 xclk out 0 0 vccd vccd vco_clk sky130_fd_sc_hd__buf_2
 xout out 0 0 vccd vccd lo sky130_fd_sc_hd__buf_2
-.ic v(xbias.ready)={{vdd}}
+.ic v(xbias.ready)={{vdd}}"""
+
+DECK = """* loaded vco at vctrl = {vctrl:.6f}
+{header}
+{netlist}
+.include {cells}
+{load}
 {numerics}
 .control
 tran 10p {stop}n 0 {max_step}
@@ -56,7 +59,7 @@ def frequency(header, netlist, folder, vctrl, vdd, periods=12):
     first = 4
     stop = 40 + (first + periods) * 6.7
     deck = DECK.format(header=header, netlist=netlist, cells=os.path.expandvars(CELLS),
-                       vctrl=vctrl, stop=stop, numerics=NUMERICS, max_step=MAX_STEP, half=vdd / 2, first=first,
+                       load=LOADED_VCO.format(vctrl=f"{vctrl:.6f}"), vctrl=vctrl, stop=stop, numerics=NUMERICS, max_step=MAX_STEP, half=vdd / 2, first=first,
                        last=first + periods, periods=periods)
     values = run(deck, folder, f"vco_{vctrl:.4f}".replace(".", "p"))
     if "f_hz" not in values:
