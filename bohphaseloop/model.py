@@ -21,7 +21,7 @@ SCALARS = {
     "dn_delay_s": ("dn_delay_ns", 1e9),
 }
 SETTINGS = {"stop_ns", "vstart", "en_ns", "divider_en_ns", "clk_start_ns", "gap_start_ns", "gap_ns",
-            "phase0", "step_ns"}
+            "phase0", "step_ns", "disable_ns", "disable_len_ns"}
 FAILURE = re.compile(r"^\s*(error|fatal)\b|unable to open", re.IGNORECASE | re.MULTILINE)
 
 

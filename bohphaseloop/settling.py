@@ -20,7 +20,7 @@ def read_log(path):
     """Reads the model's log: ref and fb edges, frames, word loads and the end time, all in ns.
 
     Returns a dict with arrays 'ref', 'fb', 'frame_time', 'frame_phase' (output cycles),
-    'frame_vctrl', a list 'words' of (time, word) and 'end'. A log without its end line
+    'frame_vctrl', lists 'words' of (time, word) and 'en' of (time, level), and 'end'. A log without its end line
     was cut short and is refused, as is any line that does not parse.
     """
     path = Path(path)
@@ -29,7 +29,7 @@ def read_log(path):
     except (OSError, UnicodeDecodeError) as problem:
         raise DataError(f"{path}: cannot be read ({problem})") from None
 
-    fields = {"ref": 1, "fb": 1, "frame": 3, "word": 2, "end": 1}
+    fields = {"ref": 1, "fb": 1, "frame": 3, "word": 2, "en": 2, "end": 1}
     events = {name: [] for name in fields}
     for number, line in enumerate(lines, 1):
         words = line.split()
@@ -54,6 +54,7 @@ def read_log(path):
             "fb": np.array([value for value, in events["fb"]]),
             "frame_time": frames[:, 0], "frame_phase": frames[:, 1], "frame_vctrl": frames[:, 2],
             "words": [(time, int(word)) for time, word in events["word"]],
+            "en": [(time, int(level)) for time, level in events["en"]],
             "end": events["end"][0][0]}
 
 

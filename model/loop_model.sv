@@ -22,6 +22,7 @@ module loop_model;
     real  start_ns, level_v, slope_v_per_ns, excess_v, tau_ns;
 
     real  stop_ns, en_ns, divider_en_ns, clk_start_ns, gap_start_ns, gap_ns;
+    real  disable_ns, disable_len_ns;
     int   log_file;
     bit   settings_read = 1'b0;
 
@@ -93,6 +94,10 @@ module loop_model;
         clk_start_ns  = setting("clk_start_ns");
         gap_start_ns  = setting_or("gap_start_ns", 0.0);
         gap_ns        = setting_or("gap_ns", 0.0);
+        disable_ns     = setting_or("disable_ns", 0.0);
+        disable_len_ns = setting_or("disable_len_ns", 0.0);
+        if (disable_len_ns > 0.0 && disable_ns <= (en_ns > divider_en_ns ? en_ns : divider_en_ns))
+            $fatal(1, "+disable_ns must come after en and the divider's enable have risen");
         if (clk_start_ns <= 0.2)
             $fatal(1, "+clk_start_ns must be after the reset pulse, which ends at 0.2 ns");
         en = en_ns <= 0.0;
@@ -118,6 +123,23 @@ module loop_model;
         if (divider_en_ns > 0.0)
             #(divider_en_ns) divider_en = 1'b1;
     end
+
+    // en low once for disable_len_ns, for the loop and the divider alike
+    initial begin
+        wait (settings_read);
+        if (disable_len_ns > 0.0) begin
+            #(disable_ns);
+            en = 1'b0;
+            divider_en = 1'b0;
+            #(disable_len_ns);
+            en = 1'b1;
+            divider_en = 1'b1;
+        end
+    end
+
+    always @(en)
+        if (settings_read)
+            record($sformatf("en %.6f %0d", $realtime, en));
 
     // clk320 on its own grid. Rising edges inside the gap are lost, and the
     // clock stays low.

@@ -23,7 +23,7 @@ def scalars():
 
 
 def events(log):
-    found = {"ref": [], "fb": [], "frame": [], "end": []}
+    found = {"ref": [], "fb": [], "frame": [], "en": [], "end": []}
     for line in log.read_text().splitlines():
         kind, *numbers = line.split()
         found[kind].append([float(number) for number in numbers])
