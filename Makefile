@@ -3,9 +3,14 @@
 CONFIG := signoff/phaseloop.toml
 BENCHES := cp_compliance cp_buffer bias_startup vco_noise pfd_rearm trim model logic loop_start loop_word
 
-.PHONY: all rtl model-rtl test draw layout typ trim model corners check clean
+.PHONY: all setup rtl model-rtl test draw layout typ trim model corners check clean
 
 all: rtl
+
+# Python packages that the benches and tests import, where they are missing
+setup:
+	@python3 -c "import numpy, pytest" 2>/dev/null || \
+		python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
 
 # The d_cosim top holds the logic without its two kit cells, which the benches
 # simulate as transistors, so phase_control.sv and feedback_divider.sv are not
@@ -18,7 +23,7 @@ rtl: model-rtl
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s phaseloop_logic -o build/rtl/phaseloop_logic.vvp $(LOGIC_RTL)
 
-test: rtl
+test: setup rtl
 	python3 -m pytest -q -p no:cacheprovider tests
 	sh tests/rtl/run.sh
 
@@ -37,7 +42,7 @@ model-rtl:
 		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v $(MODEL_RTL)
 
 # every bench at the typical corner, the whole loop among them
-typ: rtl draw
+typ: setup rtl draw
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -53,18 +58,23 @@ draw:
 layout: draw
 	signoff run signoff/core.toml --only drc,lvs,pex
 
-trim: draw
+trim: setup draw
 	signoff sim $(CONFIG) trim --corner tt
 
 # block tables and the loop model's rows at each corner
-model: rtl draw
+model: setup rtl draw
 	@for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) model --corner $$corner || exit 1; done
 
-# the whole sign-off run, then the crossings and the runs too long for CI, into doc/corners.md
-corners: rtl draw
+# the whole sign-off run, then the crossings and the runs too long for CI, into
+# doc/corners.md, and the datasheet's plots from the same run
+corners: setup rtl draw
+	@python3 -c "import matplotlib" 2>/dev/null || \
+		python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
 	@mkdir -p build
 	signoff run $(CONFIG) | tee build/signoff.log
 	python3 scripts/corners.py
+	python3 scripts/datasheet_plots.py build/signoff/phaseloop doc
+	$${PYTHON_EXE:-python3} layout/plot.py
 
 # Both configurations side by side, with at most 8 simulators at once:
 # loop_word's one job runs two.

@@ -88,7 +88,18 @@ def recorded_table():
     return ["| Run | Bench | Corner | Figures | Rows | Wall min |", "|---|---|---|---|---|---|", *lines]
 
 
+def commit():
+    """The checked-out commit, marked when the tree differs from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode != 0:
+        sys.exit("make corners needs a git checkout, to name the commit it ran")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return head.stdout.strip() + (" with changes not committed" if dirty else "")
+
+
 def main():
+    ran = commit()
     with ThreadPoolExecutor(2) as pool:
         crossings = pool.submit(crossing_table)
         recorded = pool.submit(recorded_table)
@@ -97,6 +108,7 @@ def main():
         sys.exit(f"{signoff_table} is missing: make corners runs signoff run first")
     text = ["# Corners and crossings", "",
             "Written by make corners (scripts/corners.py). Do not edit by hand.", "",
+            f"Every run below is of commit {ran}.", "",
             "## Sign-off corners", "",
             "The whole sign-off run of signoff/phaseloop.toml at tt, ss_cold and ff_hot.", "",
             signoff_table.read_text().strip(), "",

@@ -39,6 +39,19 @@ Every table comes from ngspice at the corner in the same bench run (bohphaseloop
 | word_error_deg | words 1 to 63 and back to 0, each loaded 8.2 us after the last, the output phase 8 us after each load against its target from word 0; the size of the worst error, with its sign and word printed beside it, and the five long-way steps named |
 | model_difference_ns | loop_start runs the model on its own start (the same vctrl, fb 2 ns late) from tables that it simulates itself, with the tuning search's points added to the VCO table, and compares the PFD error after six reference cycles |
 
+## Logic bench
+
+The logic bench (benches/logic.py) runs phase_control and feedback_divider around the loop model at tt, from block tables that it simulates itself, and checks the log. en is low for the first microsecond. After lock at word 0 it loads 373 words 8.2 us apart: every step between neighbouring words both ways (63 and 0 are neighbours), and every jump into and out of words 0 and 13. Each load lands on the counter wrap, one or half a count either side of it, on or next to the sixth count before it, or inside the frame, in turn. The last word is loaded while en is low for 10 us.
+
+| Check | Rule |
+|---|---|
+| ref edges | exactly one in every counter frame (from half a count before one wrap to half a count before the next), on a clk320 edge, 59 w mod 64 counts after the wrap for the word w in force |
+| word in force | a load more than six counts before a wrap takes effect at that wrap and a later one at the next; a load exactly six counts before it races the synchroniser, so either is accepted |
+| output phase | within 1.5 degrees of its word's position (w/64 of a cycle from word 0), 8 us after each load and 20 us after en rises again |
+| enable | no fb edge from 100 ns after en falls until it rises, and an fb edge within 1 us after it rises |
+
+failures counts every miss, and the bench prints the first 20. The bench also compiles and runs the reset test tests/rtl/tb_reset.sv, which counts unknown outputs of both blocks from inside the first reset onwards (reset_unknowns).
+
 ## Ports of the analog top level
 
 | Port | Direction | Function |

@@ -19,6 +19,15 @@ Each design failure met while building the macro, with its cause and fix.
 - With the kit's functional flop model at UNIT_DELAY #1, fb was still unknown 1 ns into a reset in tb_reset. The Icarus tests define it as #0.1.
 - In pfd_rearm's control section `>` was read as output redirection and wrote files named after its right-hand side. Comparisons there use gt and lt.
 
+The logic bench at tt was run once more outside CI with the model's largest step halved from 3.125 to 1.5625 ns (`signoff sim signoff/phaseloop.toml logic --corner tt` on a copy of commit ae796a7 with step_ns passed to the model). The tables' own steps are those of the model bench's record under Loop model and its tables.
+
+| Model step | failures | reset_unknowns | worst_phase_deg | CPU time (s) |
+|---|---|---|---|---|
+| 3.125 ns, as in CI | 0 | 0 | 0.016931 | 148 |
+| 1.5625 ns | 0 | 0 | 0.017889 | 189 |
+
+The planted fault tests/faults/word_at_once.patch, applied to a copy of the same commit, gave failures = 280 in the same run.
+
 ## Bias, VCO and loop filter
 
 - The first VCO mirror pfets needed 1.3 V of Vsg at ss_cold, where the pfet threshold is 1.0 to 1.15 V. The V-to-I went into triode and the VCO stopped at 150 MHz. The mirror pfets are now W/L 48 at L = 0.25.
