@@ -62,9 +62,9 @@ yet and the case stands in ``signoff/pending``.
        count wide stays high for both and an edge is dropped.
      - The reference pulse is half a count wide. The PFD re-arms within
        3.125 ns at ss_cold.
-     - Icarus test of every consecutive word pair and every jump into and out
-       of words 0 and 13. PFD bench at ss_cold with two edges 3.125 ns apart
-       (pending).
+     - logic bench at tt: one ref edge per counter frame over every
+       consecutive word pair both ways and every jump into and out of words
+       0 and 13. pfd_rearm at every corner, with two edges 3.125 ns apart.
    * - R6
      - serious
      - With vctrl at 0 V (power-up with en high, or a lost reference) the
@@ -82,7 +82,7 @@ yet and the case stands in ``signoff/pending``.
      - minor
      - A start 2 mV off gives 1.26 ns after six cycles.
      - Secant search on the loaded VCO to 0.05% of 255 MHz.
-     - loop_start. The 1 mV either way run is pending.
+     - loop_start. The 1 mV either way run is recorded by make corners.
    * - R9
      - minor
      - If iref follows the swept pump output, Icp is zero at 0.5 V.
@@ -117,7 +117,7 @@ yet and the case stands in ``signoff/pending``.
        V-to-I input, so iref follows vctrl. The model is compared with
        loop_word at tt.
      - model bench (two-dimensional pump table). The comparison with
-       loop_word's step outside CI is pending.
+       loop_word's step is recorded by make corners (scripts/model_step.py).
    * - S2
      - serious
      - Nothing measured the VCO frequency at vctrl = vdda. At ff_hot a
