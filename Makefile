@@ -1,7 +1,7 @@
 # bohphaseloop
 
 CONFIG := signoff/phaseloop.toml
-BENCHES := cp_compliance cp_buffer bias_startup vco_noise pfd_rearm trim model logic loop_start loop_word
+BENCHES := cp_compliance cp_buffer bias_startup vco_noise pfd_rearm trim model logic flow loop_start loop_word
 
 .PHONY: all setup rtl model-rtl test draw layout typ trim model corners check clean
 

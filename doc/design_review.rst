@@ -94,7 +94,7 @@ yet and the case stands in ``signoff/pending``.
        divider miscounts.
      - VCO highest frequency at most 650 MHz. The divider is timed there.
      - loop_start prints f at vctrl = vdda at every corner (row vco_fmax).
-       Flow pending.
+       The flow bench times vco_clk at 650 MHz.
    * - R11
      - minor
      - During enable and the long-way step vctrl spans 0.46 to 1.46 V,
@@ -106,7 +106,7 @@ yet and the case stands in ``signoff/pending``.
      - minor
      - ss_n40C_1v60 is slower than ss_100C_1v60 and the loop runs at -40 C.
      - The flow's slow corner is ss_n40C_1v60.
-     - Flow (pending).
+     - flow bench.
    * - S1
      - serious
      - The model's pump table holds iref at the locked vctrl, but the real
@@ -127,7 +127,7 @@ yet and the case stands in ``signoff/pending``.
        corner. loop_start prints the frequency at vctrl = vdda and a row of
        the project's configuration holds it. The flow will time vco_clk at
        the measured figure.
-     - loop_start row vco_fmax. Flow pending.
+     - loop_start row vco_fmax. The flow bench times vco_clk at 650 MHz.
    * - S3
      - serious
      - With en tied high at power-up the precharge is skipped, vctrl starts

@@ -19,7 +19,7 @@ module divider_ring (
     localparam int GroupSize = (Stages + Groups - 1) / Groups;
 
     logic              en_meta;
-    logic [Groups-1:0] run;
+    logic [Groups-1:0] run, gate;
     logic [Stages-1:0] ring;
 
     // The synchronised enable runs down a short delay line, and each group of
@@ -35,15 +35,21 @@ module divider_ring (
             run     <= {run[Groups-2:0], en_meta};
         end
 
-    // The ring has no reset of its own, since run is low for at least two
-    // vco_clk edges after reset and clears it. Flops without reset are the
-    // faster ones at this rate.
+    // Each group's gate is a copy of its run flop without reset, which drives
+    // the group's AND gates. A reset flop with eight loads was too slow for one
+    // gate and a setup at 650 MHz at ss_n40C_1v60. The gates and the ring have
+    // no reset: the gates are low from the first vco_clk edge after reset,
+    // the ring is clear on the second, and fb_d is held low through run until
+    // well after that. Flops without reset are the faster ones at this rate.
+    always_ff @(posedge vco_clk)
+        gate <= {run[Groups-2:0], en_meta};
+
     always_ff @(posedge vco_clk)
         for (int i = 0; i < Stages; i++)
             if (i == 0)
-                ring[i] <= run[0] && !(ring[Stages-1] || ring[Stages-2]);
+                ring[i] <= gate[0] && !(ring[Stages-1] || ring[Stages-2]);
             else
-                ring[i] <= run[i / GroupSize] && ring[i-1];
+                ring[i] <= gate[i / GroupSize] && ring[i-1];
 
     // one gate before the last flop
     assign fb_d = run[Groups-1] && ring[Stages-1];

@@ -18,6 +18,9 @@ Each design failure met while building the macro, with its cause and fix.
 - An op before the tran in the same ngspice run left the tran without its logic ("This VVP simulation has already run"). A deck with d_cosim runs one analysis and reads the operating point from the tran's first point.
 - With the kit's functional flop model at UNIT_DELAY #1, fb was still unknown 1 ns into a reset in tb_reset. The Icarus tests define it as #0.1.
 - In pfd_rearm's control section `>` was read as output redirection and wrote files named after its right-hand side. Comparisons there use gt and lt.
+- In the first run of the flow bench the divider missed setup at ss_n40C_1v60 by 0.148 ns on every path from a run flop (the enable delay line) through a ring stage's AND gate. The run flops carry a reset, and with eight loads each took 0.917 ns from clock to output, so with the AND gate (0.418 ns) and the setup (0.351 ns) the path needed 1.686 ns of the 1.538 ns period. The kit's dfrtp_4 was slower there, and the flow could not repair it. Each group's AND gates now hang on a copy of its run flop without reset (gate), which takes the same input, so the ring steps exactly as before. The run flops keep their reset and hold fb_d low until the gates and the ring are known. The worst slack is then 0.113 ns, setup at ss_n40C_1v60 (`signoff sim signoff/phaseloop.toml flow`, commit 30710db with the change).
+- With the kit's full adders the word multiply missed setup at ss_n40C_1v60 by 0.43 ns. The flow maps the adder to plain gates (ADDER_MAP_FILE left empty, as in the stock gcd design), which closes the clk320 domain with about 0.36 ns to spare.
+- With the output stage (the clock gate for ref and the divider's last flop) under dont_touch from the start, the tree builder stopped with ODB-0370, since it could not connect their clock pins. The two cells are released for clock tree synthesis and held again after it, and the stock repair after the tree is skipped (SKIP_CTS_REPAIR_TIMING) and run in POST_CTS_TCL once they are held. Their nets are held throughout.
 
 The logic bench at tt was run once more outside CI with the model's largest step halved from 3.125 to 1.5625 ns (`signoff sim signoff/phaseloop.toml logic --corner tt` on a copy of commit ae796a7 with step_ns passed to the model). The tables' own steps are those of the model bench's record under Loop model and its tables.
 
