@@ -52,6 +52,21 @@ The logic bench (benches/logic.py) runs phase_control and feedback_divider aroun
 
 failures counts every miss, and the bench prints the first 20. The bench also compiles and runs the reset test tests/rtl/tb_reset.sv, which counts unknown outputs of both blocks from inside the first reset onwards (reset_unknowns).
 
+## Logic flow
+
+The flow bench (benches/flow.py) runs the kit's stock OpenROAD flow scripts on phaseloop_digital, the logic's top (rtl/phaseloop_digital.sv with phase_control and feedback_divider), from synthesis through detailed routing and the finish step's extraction, on one core. Its design configuration and constraints are in flow/. The flow repairs at ss_n40C_1v60 and ff_n40C_1v95 together, and the bench then times the routed block with its extracted parasitics one Liberty corner at a time (flow/timing.tcl), as sign-off does.
+
+| Constraint | Value |
+|---|---|
+| clk320 | 3.125 ns |
+| vco_clk | 1.538 ns, 650 MHz, the limit of the vco_fmax row |
+| derate | 0.95 early, 1.05 late |
+| word, load, rst_n | asynchronous, bounded to one clk320 period, no hold check |
+| en, rst_n | asynchronous, bounded to one vco_clk period, no hold check |
+| ref_out, fb | no output delay; the cell that drives each must stay the kit's clock gate sky130_fd_sc_hd__dlclkp_1 and flop sky130_fd_sc_hd__dfrtp_1, which the whole-loop benches simulate |
+
+The bench prints setup and hold slack at both corners, their worst (worst_slack_ns, with its path), the routing and DRC violations after detailed routing from the router's report (route_violations), and the cell count. It fails when a report is missing, cut short or not understood, or when the output stage has changed. The flow's own `make lvs` fails as installed, so the bench stops after the finish step's reports.
+
 ## Ports of the analog top level
 
 | Port | Direction | Function |
