@@ -162,11 +162,11 @@ On a slow host loop_word takes about 80 minutes alone, so CI takes about 90 minu
 
 ## Running it
 
-The tools it needs are ngspice 45, Icarus Verilog 13, Magic, Netgen and KLayout, GNU make, Python 3 with numpy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means every failure stands in `signoff/pending`, which lists each unmet row with its figure and reason and every part not built yet.
+The tools it needs are ngspice 45, Icarus Verilog 13, Magic, Netgen and KLayout, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD and Yosys, GNU make, Python 3 with numpy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. Both commands below first run `make setup`, which installs numpy and pytest with pip where they are missing. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means every failure stands in `signoff/pending`, which lists each unmet row with its figure and reason and every part not built yet.
 
 ```
 make typ      # builds the logic and draws the core, then every bench at the typical corner, the whole loop among them
 make check    # what CI runs: the tests, then signoff run on signoff/phaseloop.toml and signoff/core.toml side by side, and the pending list
 ```
 
-`make draw` draws pfd and charge_pump into build/layout with layout/core.tcl, then extracts the pump with layout/extract.tcl and merges its parallel units with scripts/merge_parallel.py into build/layout/charge_pump.spice, the netlist that signoff/phaseloop.toml simulates. `make layout` also runs the DRC, LVS and extraction of both cells. `make trim` runs the production trim at 27 C and 1.8 V and prints the code and the offsets before and after. `make model` builds the loop model (`make rtl` does too) and runs the model bench, block tables first, at tt, ss_cold and ff_hot. `make corners` runs the whole sign-off, then each block's shortest bench at the crossings of scripts/crossings.toml and the runs too long for CI, among them the model on loop_word's step against that run's transistors (scripts/model_step.py), and writes doc/corners.md. scripts/crossings.toml sits outside signoff/ because CI runs every configuration there whole. CI runs `.ci/run`, which installs pytest and numpy and calls `make check`.
+`make draw` draws pfd and charge_pump into build/layout with layout/core.tcl, then extracts the pump with layout/extract.tcl and merges its parallel units with scripts/merge_parallel.py into build/layout/charge_pump.spice, the netlist that signoff/phaseloop.toml simulates. `make layout` also runs the DRC, LVS and extraction of both cells. `make trim` runs the production trim at 27 C and 1.8 V and prints the code and the offsets before and after. `make model` builds the loop model (`make rtl` does too) and runs the model bench, block tables first, at tt, ss_cold and ff_hot. `make corners` runs the whole sign-off, then each block's shortest bench at the crossings of scripts/crossings.toml and the runs too long for CI, among them the model on loop_word's step against that run's transistors (scripts/model_step.py), and writes doc/corners.md, then makes the datasheet's plots from the same run (scripts/datasheet_plots.py, which needs matplotlib and installs it where it is missing) and plots the drawn core (layout/plot.py). scripts/crossings.toml sits outside signoff/ because CI runs every configuration there whole. CI runs `.ci/run`, which installs pytest and numpy and calls `make check`.
