@@ -65,13 +65,16 @@ trim: setup draw
 model: setup rtl draw
 	@for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) model --corner $$corner || exit 1; done
 
-# the whole sign-off run, then the crossings and the runs too long for CI, into
-# doc/corners.md, and the datasheet's plots from the same run
+# the whole sign-off runs of both configurations, then the crossings and the
+# runs too long for CI, into doc/corners.md, and the datasheet's plots from the
+# same run
 corners: setup rtl draw
 	@python3 -c "import matplotlib" 2>/dev/null || \
 		python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
 	@mkdir -p build
-	signoff run $(CONFIG) | tee build/signoff.log
+	signoff run -j 6 $(CONFIG) > build/signoff.log 2>&1 & macro=$$!; \
+	signoff run -j 1 signoff/core.toml > build/core.log 2>&1; \
+	wait $$macro; true
 	python3 scripts/corners.py
 	python3 scripts/datasheet_plots.py build/signoff/phaseloop doc
 	$${PYTHON_EXE:-python3} layout/plot.py

@@ -98,20 +98,38 @@ def commit():
     return head.stdout.strip() + (" with changes not committed" if dirty else "")
 
 
+def summary(log):
+    """The check lines and the verdict of one signoff run's log."""
+    if not log.exists():
+        sys.exit(f"{log} is missing: make corners runs signoff run first")
+    lines = [line for line in log.read_text().splitlines()
+             if re.match(r"^(PASS|FAIL|OPEN|N/A) ", line) or line.startswith(("SIGNOFF ", "figures: "))]
+    if not lines or not lines[-1].startswith("SIGNOFF "):
+        sys.exit(f"{log} has no verdict: the signoff run was cut short")
+    return ["```", *lines, "```"]
+
+
+def table(path):
+    if not path.exists():
+        sys.exit(f"{path} is missing: make corners runs signoff run first")
+    return path.read_text().strip()
+
+
 def main():
     ran = commit()
     with ThreadPoolExecutor(2) as pool:
         crossings = pool.submit(crossing_table)
         recorded = pool.submit(recorded_table)
-    signoff_table = ROOT / "build/signoff/phaseloop/spec/table.md"
-    if not signoff_table.exists():
-        sys.exit(f"{signoff_table} is missing: make corners runs signoff run first")
     text = ["# Corners and crossings", "",
             "Written by make corners (scripts/corners.py). Do not edit by hand.", "",
             f"Every run below is of commit {ran}.", "",
             "## Sign-off corners", "",
             "The whole sign-off run of signoff/phaseloop.toml at tt, ss_cold and ff_hot.", "",
-            signoff_table.read_text().strip(), "",
+            table(ROOT / "build/signoff/phaseloop/spec/table.md"), "",
+            *summary(ROOT / "build/signoff.log"), "",
+            "The drawn core alone, from the whole sign-off run of signoff/core.toml beside it.", "",
+            table(ROOT / "build/signoff/core/spec/table.md"), "",
+            *summary(ROOT / "build/core.log"), "",
             "## Crossings", "",
             "Each block's shortest bench at the crossings of scripts/crossings.toml, judged against the "
             "rows of signoff/phaseloop.toml. A row printed here as not met is listed in signoff/pending.", "",
