@@ -1,4 +1,4 @@
-# bohphaseloop datasheet (draft)
+# bohphaseloop datasheet
 
 bohphaseloop is a phase-programmable integer-N charge-pump PLL hard macro on SKY130. It makes a 255 MHz LO whose phase is set by a 6-bit word in steps of 5.625 degrees, each step within 1.5 degrees of its ideal place. One macro is one channel of a beam-steering LO.
 
@@ -18,7 +18,7 @@ The PFD is a tri-state design with a reset delay and complementary outputs. The 
 
 ## Pins
 
-The analog top level (phaseloop) and the two logic blocks make up the macro. ref, fb and vco_clk run between them inside the macro.
+The analog top level (phaseloop) and the two logic blocks make up the macro. ref, fb and vco_clk run between them inside the macro. The logic is hardened as one block, phaseloop_digital, which holds phase_control and feedback_divider (ref_out and fb are its outputs).
 
 | Pin | Block | Direction | Function |
 |---|---|---|---|
@@ -134,7 +134,10 @@ These runs do not cover:
 - mismatch, noise, charge injection and any trim code but 8 in the loop model, whose tables hold nominal devices;
 - the model against the transistors beyond the six-cycle start and, outside CI, loop_word's step at tt;
 - noise in the time domain, since ngspice's devices are silent in transient;
-- the logic's own rows, whose bench and flow are not built yet.
+- the logic anywhere but around the model's tables at tt in zero delay, and its timing anywhere but in the flow's static analysis;
+- the flow's parasitics at each corner, since the finish step extracts once with the platform's own rules;
+- the timing of ref_out and fb, which have no output delay because the loop takes up their fixed delays;
+- the release of rst_n, which is asynchronous to both clocks and has no synchroniser; the flow bounds it to one clock period, and no bench releases it next to a clock edge.
 
 ## Plots
 
