@@ -81,7 +81,7 @@ The bench prints setup and hold slack at both corners, their worst (worst_slack_
 
 ## Results
 
-Every figure below comes from `signoff run` in `make check`, run by `.ci/run` in a clean clone of commit ae60733 with ../shared beside it, unless the row says otherwise. It ended SIGNOFF OPEN for signoff/phaseloop.toml, every failure being a row of the logic bench or the logic flow in `signoff/pending`, and SIGNOFF PASS for signoff/core.toml, with all three planted faults caught. The benches of signoff/phaseloop.toml simulate pfd as extracted from its drawn layout and charge_pump as extracted with its parallel mirror units merged (wiring capacitance only), and bias, vco and loop_filter as schematics, with the top level's estimated wire loads between the cells. signoff labels such figures "on the schematic", because the macro's own top level is not drawn. Rows marked model come from the loop model, fed by tables that its bench simulates from those same netlists at the corner. Mismatch rows are 20 fixed-seed samples at tt.
+Every figure below comes from the whole `signoff run` of signoff/phaseloop.toml and signoff/core.toml in `make corners` on commit 42604ba, with ../shared beside it, unless the row says otherwise. doc/corners.md holds that run's tables, crossings and recorded runs, and doc/datasheet.md quotes the same run. signoff/phaseloop.toml ended SIGNOFF PASS, with its three planted faults caught, and so did signoff/core.toml. The benches of signoff/phaseloop.toml simulate pfd as extracted from its drawn layout and charge_pump as extracted with its parallel mirror units merged (wiring capacitance only), and bias, vco and loop_filter as schematics, with the top level's estimated wire loads between the cells. signoff labels such figures "on the schematic", because the macro's own top level is not drawn. Rows marked model come from the loop model, fed by tables that its bench simulates from those same netlists at the corner. Mismatch rows are 20 fixed-seed samples at tt. The datasheet (doc/datasheet.md) has the fuller table, the pins and operating conditions, the trim procedure and the main curves.
 
 | Row | Specification | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -90,22 +90,28 @@ Every figure below comes from `signoff run` in `make check`, run by `.ci/run` in
 | spo_untrimmed (ps) | printed | 8.1 | 15.1 | 14.2 |
 | pump_match (%) | at most 2 | 0.047 | 0.064 | 0.051 |
 | pump_floor (%) | at least 5 | 12.2 | 8.2 | 14.2 |
-| six_cycle_error (ns) | at most 1 | 0.25 | 0.29 | 0.13 |
-| model_agreement (ns) | at most 0.25 | 0.021 | 0.036 | 0.012 |
+| six_cycle_error (ns) | at most 1 | 0.25 | 0.28 | 0.13 |
+| model_agreement (ns) | at most 0.25 | 0.021 | 0.033 | 0.013 |
 | phase_margin (deg, model) | at least 50 | 63.0 | 63.6 | 63.0 |
 | lock_time (us, model) | at most 20 | 4.2 | 6.4 | 4.6 |
 | word_error (deg, model) | at most 1.5 | 0.016 | 0.29 | 0.0014 |
-| word_step (deg) | at most 1.5 | 0.035 | | |
+| word_step (deg) | at most 1.5 | 0.016 | | |
 | analog_power (mW) | at most 1.5 | 0.31 | | |
 | pump_buffer_stability (deg) | at least 60 | 91 | 86 | 92 |
 | bias_start (us) | at most 5 | 0.00 | 0.00 | 0.00 |
 | period_jitter (ps, estimate from .noise) | at most 3, stretch | 7.9, unmet | 6.5, unmet | 8.9, unmet |
+| logic_bench (failures, logic around the model at tt) | 0 | 0 | | |
+| logic_reset (unknown outputs) | 0 | 0 | | |
+| logic_slack (ns, ss_n40C_1v60 and ff_n40C_1v95 with 5% derate) | at least 0 | 0.113 | | |
+| logic_route (violations) | 0 | 0 | | |
 | vco_fmax (MHz, project row) | at most 650 | 569 | 434 | 619 |
 | locked_vctrl (V, project row) | 0.65 to 1.0 | 0.765 | 0.891 | 0.712 |
 | pfd_rearm_edges (project row) | exactly 2 | 2 | 2 | 2 |
 | pfd_rearm_delay_ns (ns, project row) | at most 1.5 | 0.40 | 0.60 | 0.31 |
 | power_on_release (V, project row) | 1.1 to 1.5 | 1.34 | 1.32 | 1.38 |
 | power_on_release_mismatch (V, project row, 20 samples) | 1.1 to 1.5 | 1.27 to 1.38 | | |
+
+logic_slack is the worst of setup and hold at both corners, setup at ss_n40C_1v60 from the divider's run flop to its last flop. Setup is 0.113 and 1.138 ns and hold 0.695 and 0.207 ns at ss_n40C_1v60 and ff_n40C_1v95, on 185 cells. The logic bench checked 15674 counter frames and 374 loads, 125 of them within a count of the wrap, and its worst output phase was 0.017 degrees from its word's position.
 
 The model bench also prints the figures below in the same run. The sampled margin takes half a reference period of delay off the continuous one, and the slowest pole is taken over the loop gain at 0.8, 1.0 and 1.2 of nominal with the corner's own R and C. The lock times other than lock_time are printed only, and lock_power_up_us counts from vdda at 90%.
 

@@ -59,15 +59,15 @@ The macro is signed off at three corners:
 
 ## Trim
 
-The pump's static phase offset is trimmed once in production, at 27 C and 1.8 V, with coincident ref and fb edges. The trim looks for the DN trim code at which the net charge that the pump puts into the filter over one reference cycle is closest to zero. The code sets the DN current from 92% to 107% of nominal in steps of about 1%, code 8 being nominal. A binary search over codes 0 to 15 finds the first code whose net charge is zero or negative, and of that code and the one below it, the one with the smaller charge is chosen. In the run of commit 0462fdc the search at tt ran codes 8, 4, 6 and 7 and chose 7, and the trim bench then ran codes 0 and 15 to print the trim's reach (see Trim search below).
+The pump's static phase offset is trimmed once in production, at 27 C and 1.8 V, with coincident ref and fb edges. The trim looks for the DN trim code at which the net charge that the pump puts into the filter over one reference cycle is closest to zero. The code sets the DN current from 92% to 107% of nominal in steps of about 1%, code 8 being nominal. A binary search over codes 0 to 15 finds the first code whose net charge is zero or negative, and of that code and the one below it, the one with the smaller charge is chosen. In the make corners run of commit 42604ba the search at tt ran codes 8, 4, 6 and 7 and chose 7, and the trim bench then ran codes 0 and 15 to print the trim's reach (see Trim search below).
 
 The code is then applied to trim3 to trim0 and must be held there for as long as the macro runs. The macro has no register of its own for it. The offset at the corners is the one that the code found at 27 C and 1.8 V leaves there.
 
-In the run of commit ae60733 the trim reaches from -41.6 ps (code 0) to +50.5 ps (code 15) at tt, against the untrimmed 8.1 ps. Over 20 mismatch samples at tt the untrimmed offset has a sigma of 21.2 ps, and the trim brings a die into 20 ps when its untrimmed offset lies within -62.2 to 69.6 ps (`signoff sim signoff/phaseloop.toml trim --corner tt`, commit 10a2d27). That is 99.75% of dies, so about 2.5 channels in 1000 cannot be trimmed into 20 ps (Design notes, Trim reach).
+In the same run the trim reaches from -41.6 ps (code 0) to +50.5 ps (code 15) at tt, against the untrimmed 8.1 ps. Over 20 mismatch samples at tt the untrimmed offset has a sigma of 21.2 ps, and the trim brings a die into 20 ps when its untrimmed offset lies within -62.2 to 69.6 ps (`signoff sim signoff/phaseloop.toml trim --corner tt`, commit 10a2d27). That is 99.75% of dies, so about 2.5 channels in 1000 cannot be trimmed into 20 ps (Design notes, Trim reach).
 
 ## Results
 
-Every figure in the tables below comes from `signoff run` in `make check`, run by `.ci/run` in a clean clone of commit ae60733. Each corner column holds the figure at that corner, and a blank cell means that the row is judged at tt only, or once.
+Every figure in the tables below comes from the whole `signoff run` of signoff/phaseloop.toml and signoff/core.toml in `make corners` on commit 42604ba, which ended SIGNOFF PASS for both, unless the text says otherwise. doc/corners.md holds that run's own tables. Each corner column holds the figure at that corner, and a blank cell means that the row is judged at tt only, or once.
 
 The source column says what was simulated:
 
@@ -83,9 +83,9 @@ Mismatch rows are 20 fixed-seed samples at tt, each trimmed on its own.
 | phase_margin (deg) | at least 50 | 63.0 | 63.6 | 63.0 | model |
 | lock_time (us) | at most 20 | 4.2 | 6.4 | 4.6 | model |
 | word_error (deg) | at most 1.5 | 0.016 | 0.29 | 0.0014 | model |
-| word_step (deg) | at most 1.5 | 0.035 | | | extracted core |
-| six_cycle_error (ns) | at most 1 | 0.25 | 0.29 | 0.13 | extracted core |
-| model_agreement (ns) | at most 0.25 | 0.021 | 0.036 | 0.012 | model against extracted core |
+| word_step (deg) | at most 1.5 | 0.016 | | | extracted core |
+| six_cycle_error (ns) | at most 1 | 0.25 | 0.28 | 0.13 | extracted core |
+| model_agreement (ns) | at most 0.25 | 0.021 | 0.033 | 0.013 | model against extracted core |
 | analog_power (mW) | at most 1.5 | 0.31 | | | extracted core |
 | spo_trimmed (ps) | within 20 | 1.1 | 5.4 | 3.8 | extracted core |
 | spo_trimmed_mismatch (ps, 20 samples) | within 20 | -3.3 to 2.6 | | | extracted core |
@@ -101,16 +101,16 @@ Mismatch rows are 20 fixed-seed samples at tt, each trimmed on its own.
 | pfd_rearm_delay_ns (ns, project row) | at most 1.5 | 0.40 | 0.60 | 0.31 | extracted core and the logic |
 | power_on_release (V, project row) | 1.1 to 1.5 | 1.34 | 1.32 | 1.38 | schematic |
 | power_on_release_mismatch (V, project row, 20 samples) | 1.1 to 1.5 | 1.27 to 1.38 | | | schematic |
-| logic_bench (failures) | at most 0 | from the final run | | | logic, Icarus |
-| logic_reset (unknown outputs) | at most 0 | from the final run | | | logic, Icarus |
-| logic_slack (ns) | at least 0 | from the final run | | | logic flow |
-| logic_route (violations) | at most 0 | from the final run | | | logic flow |
+| logic_bench (failures) | at most 0 | 0 | | | logic around the model, Icarus |
+| logic_reset (unknown outputs) | at most 0 | 0 | | | logic, Icarus |
+| logic_slack (ns) | at least 0 | 0.113 | | | logic, routed, static timing |
+| logic_route (violations) | at most 0 | 0 | | | logic, routed |
 | pump_match on the drawn pump (%) | at most 2 | 0.053 | 0.036 | 0.072 | drawn core |
 | pfd_reset_overlap (ns) | 0.4 to 1.0 | 0.60 | 0.87 | 0.48 | drawn core |
 | pfd_skew, UP rise minus DN rise (ps) | within 10 | -3.8 | -4.8 | -3.2 | drawn core |
 | pfd_skew_complement, UPB fall minus DNB fall (ps) | within 10 | -1.1 | 0.0 | -1.8 | drawn core |
 
-logic_slack is timed at ss_n40C_1v60 and ff_n40C_1v95 with 5% derate, with vco_clk at 650 MHz, the limit of the vco_fmax row. The drawn core is clean in DRC (the KLayout deck and Magic) and LVS in the same run. pfd takes 1036 um2 with 92 devices matched, and charge_pump 19,217 um2 with 58 devices matched once its parallel units are merged.
+logic_slack is timed at ss_n40C_1v60 and ff_n40C_1v95 with 5% derate, with vco_clk at 650 MHz, the limit of the vco_fmax row. Its worst path is setup at ss_n40C_1v60 from the divider's run flop to its last flop, and the block has 185 cells. The logic bench checked 15674 counter frames and 374 word loads, 125 of them within a count of the counter wrap. The drawn core is clean in DRC (the KLayout deck and Magic) and LVS in the same run. pfd takes 1036 um2 with 92 devices matched, and charge_pump 19,217 um2 with 58 devices matched once its parallel units are merged.
 
 The model bench prints the figures below beside its rows, in the same run. The sampled margin takes half a reference period of delay off the continuous margin. The lock times after power-up, after a loss of clk320 and from vctrl = 0 follow the rule of lock_time, but have no limit.
 
@@ -141,7 +141,7 @@ These runs do not cover:
 
 ## Plots
 
-The plots below were made by scripts/datasheet_plots.py from the build folder of `signoff run` on signoff/phaseloop.toml in a clean clone of commit 0462fdc. Each PNG names that folder in its metadata. The circuits are those of commit ae60733, and only the model bench changed since (it checks its word loads, and builds its VCO table from the tuning search's netlist). The trimmed offsets, lock times and word errors that the plots show equal the table's to its printed digits.
+The plots below were made by scripts/datasheet_plots.py in `make corners` on commit 42604ba, from the build folder of the same `signoff run` that gives the tables above. Each PNG names that folder in its metadata.
 
 ### VCO tuning
 
@@ -175,6 +175,6 @@ PFD error (fb minus ref at each ref edge) and vctrl in the model's sweep run, fr
 
 ### Drawn core
 
-The drawn pfd (top) and charge_pump, plotted by layout/plot.py at commit e894e0b. The PFD's splits and the pump's switch gate loads have been redrawn since (commits b00f3ae and 83f9c52), so this plot is older than the drawing that the tables describe.
+The drawn pfd (top) and charge_pump, plotted by layout/plot.py in the same `make corners` run from the drawing that the tables describe.
 
 ![Drawn pfd and charge_pump](core_layout.png)
