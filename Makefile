@@ -3,7 +3,7 @@
 CONFIG := signoff/phaseloop.toml
 BENCHES := cp_compliance cp_buffer bias_startup vco_noise pfd_rearm trim model logic flow loop_start loop_word
 
-.PHONY: all setup rtl model-rtl test draw layout typ trim model corners check clean
+.PHONY: all setup rtl model-rtl test draw layout typ trim model corners record check clean
 
 all: rtl
 
@@ -65,16 +65,13 @@ trim: setup draw
 model: setup rtl draw
 	@for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) model --corner $$corner || exit 1; done
 
-# the whole sign-off runs of both configurations, then the crossings and the
-# runs too long for CI, into doc/corners.md, and the datasheet's plots from the
-# same run
-corners: setup rtl draw
+# make check, then the crossings and the runs too long for CI into
+# doc/corners.md, and the datasheet's plots, all from the one sign-off run
+corners: check record
+
+record: setup
 	@python3 -c "import matplotlib" 2>/dev/null || \
 		python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
-	@mkdir -p build
-	signoff run -j 6 $(CONFIG) > build/signoff.log 2>&1 & macro=$$!; \
-	signoff run -j 1 signoff/core.toml > build/core.log 2>&1; \
-	wait $$macro; true
 	python3 scripts/corners.py
 	python3 scripts/datasheet_plots.py build/signoff/phaseloop doc
 	$${PYTHON_EXE:-python3} layout/plot.py

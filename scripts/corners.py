@@ -3,6 +3,7 @@
 import re
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,20 +15,21 @@ CROSSINGS = ["ss_1v62_m40", "ff_1v62_85", "ss_low_rc", "ff_high_rc", "sf", "fs"]
 BLOCK_BENCHES = [("bias, loop_filter", "bias_startup"), ("vco", "vco_noise"), ("pfd", "pfd_rearm"),
                  ("charge_pump", "cp_compliance"), ("charge_pump", "cp_buffer")]
 
-# (what, configuration, bench, corner, extra arguments, figures to show). Runs of one bench
-# alternate between the two configurations, whose run folders differ, so all run at once.
+# (what, configuration, bench, corner, extra arguments, simulators, figures to show), longest
+# first. Runs of one bench alternate between the two configurations, whose run folders differ.
+# loop_word runs its word and held decks side by side.
 RECORDED = [
-    ("trim over 20 mismatch samples", "phaseloop", "trim", "ss_cold", ["--samples", "20"],
-     ["spo_after_ps", "spo_before_ps"]),
-    ("trim over 20 mismatch samples", "crossings", "trim", "ff_hot", ["--samples", "20"],
-     ["spo_after_ps", "spo_before_ps"]),
-    ("184 ns long-way step, word 0 to 1", "phaseloop", "loop_word", "ss_cold", [],
+    ("184 ns long-way step, word 0 to 1", "phaseloop", "loop_word", "ss_cold", [], 2,
      ["step_error_deg", "locked_spread_deg"]),
-    ("184 ns long-way step, word 0 to 1", "crossings", "loop_word", "ff_hot", [],
+    ("184 ns long-way step, word 0 to 1", "crossings", "loop_word", "ff_hot", [], 2,
      ["step_error_deg", "locked_spread_deg"]),
-    ("start vctrl 1 mV off the tuned value", "phaseloop", "loop_start", "tt", ["--at", "start_offset_mv=1,-1"],
+    ("trim over 20 mismatch samples", "phaseloop", "trim", "ss_cold", ["--samples", "20"], 2,
+     ["spo_after_ps", "spo_before_ps"]),
+    ("trim over 20 mismatch samples", "crossings", "trim", "ff_hot", ["--samples", "20"], 2,
+     ["spo_after_ps", "spo_before_ps"]),
+    ("start vctrl 1 mV off the tuned value", "phaseloop", "loop_start", "tt", ["--at", "start_offset_mv=1,-1"], 2,
      ["start_offset_mv", "pfd_error_ns", "start_error_ns", "model_difference_ns"]),
-    ("model on loop_word's step, against its word run", "crossings", "model_step", "tt", [],
+    ("model on loop_word's step, against its word run", "crossings", "model_step", "tt", [], 1,
      ["model_step_error_deg", "transistor_step_error_deg"]
      + [f"cycle{cycle}_{side}_ns" for cycle in range(1, 11) for side in ("model", "transistor")]),
 ]
@@ -38,11 +40,26 @@ ROW = re.compile(r"^row (\S+), (.*)$")
 FIGURES = re.compile(r"^(\S+) (\S+)(?: (\S+=\S+))?: (.*=.*)$")
 
 
-def simulate(config, bench, corner, extra=()):
-    """One signoff sim; returns its verdict lines, figure lines, log and CPU minutes."""
-    command = ["signoff", "sim", CONFIGS[config], bench, "--corner", corner, *extra]
+# Every run waits for its cores, so that no more simulators run than the host
+# has cores: the first make corners ran them all at once, and the trims over
+# 20 samples and one pfd_rearm crossing ran past their time-outs.
+HOST_CORES = 8
+FREE_CORES = threading.Semaphore(HOST_CORES)
+TAKING = threading.Lock()
+
+
+def simulate(config, bench, corner, extra=(), cores=1):
+    """One signoff sim on cores simulators; returns its verdict lines, figure lines and wall time."""
+    command = ["signoff", "sim", "-j", str(cores), CONFIGS[config], bench, "--corner", corner, *extra]
+    with TAKING:
+        for _ in range(cores):
+            FREE_CORES.acquire()
     started = time.monotonic()
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    finally:
+        for _ in range(cores):
+            FREE_CORES.release()
     log = result.stdout + result.stderr
     rows = [ROW.match(line).groups() for line in log.splitlines() if ROW.match(line)]
     figures = []
@@ -75,8 +92,8 @@ def crossing_table():
 
 def recorded_table():
     def one_run(entry):
-        what, config, bench, corner, extra, names = entry
-        rows, figures, wall = simulate(config, bench, corner, extra)
+        what, config, bench, corner, extra, cores, names = entry
+        rows, figures, wall = simulate(config, bench, corner, extra, cores)
         shown = "; ".join(f"{case} " * bool(case) + ", ".join(f"{figure} = {values[figure]}"
                                                             for figure in names if figure in values)
                           for case, values in figures) or "no figures"
@@ -101,7 +118,7 @@ def commit():
 def summary(log):
     """The check lines and the verdict of one signoff run's log."""
     if not log.exists():
-        sys.exit(f"{log} is missing: make corners runs signoff run first")
+        sys.exit(f"{log} is missing: make corners runs make check first")
     lines = [line for line in log.read_text().splitlines()
              if re.match(r"^(PASS|FAIL|OPEN|N/A) ", line) or line.startswith(("SIGNOFF ", "figures: "))]
     if not lines or not lines[-1].startswith("SIGNOFF "):
@@ -111,20 +128,20 @@ def summary(log):
 
 def table(path):
     if not path.exists():
-        sys.exit(f"{path} is missing: make corners runs signoff run first")
+        sys.exit(f"{path} is missing: make corners runs make check first")
     return path.read_text().strip()
 
 
 def main():
     ran = commit()
     with ThreadPoolExecutor(2) as pool:
-        crossings = pool.submit(crossing_table)
         recorded = pool.submit(recorded_table)
+        crossings = pool.submit(crossing_table)
     text = ["# Corners and crossings", "",
             "Written by make corners (scripts/corners.py). Do not edit by hand.", "",
             f"Every run below is of commit {ran}.", "",
             "## Sign-off corners", "",
-            "The whole sign-off run of signoff/phaseloop.toml at tt, ss_cold and ff_hot.", "",
+            "The whole sign-off run of signoff/phaseloop.toml at tt, ss_cold and ff_hot, from make check.", "",
             table(ROOT / "build/signoff/phaseloop/spec/table.md"), "",
             *summary(ROOT / "build/signoff.log"), "",
             "The drawn core alone, from the whole sign-off run of signoff/core.toml beside it.", "",
