@@ -81,7 +81,7 @@ The bench prints setup and hold slack at both corners, their worst (worst_slack_
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of signoff/phaseloop.toml and signoff/core.toml in `make corners` on commit 42604ba, with ../shared beside it, unless the row says otherwise. doc/corners.md holds that run's tables, crossings and recorded runs, and doc/datasheet.md quotes the same run. signoff/phaseloop.toml ended SIGNOFF PASS, with its three planted faults caught, and so did signoff/core.toml. The benches of signoff/phaseloop.toml simulate pfd as extracted from its drawn layout and charge_pump as extracted with its parallel mirror units merged (wiring capacitance only), and bias, vco and loop_filter as schematics, with the top level's estimated wire loads between the cells. signoff labels such figures "on the schematic", because the macro's own top level is not drawn. Rows marked model come from the loop model, fed by tables that its bench simulates from those same netlists at the corner. Mismatch rows are 20 fixed-seed samples at tt. The datasheet (doc/datasheet.md) has the fuller table, the pins and operating conditions, the trim procedure and the main curves.
+Every figure below comes from `signoff run` of signoff/phaseloop.toml and signoff/core.toml in `make check`, run by `.ci/run` in a clean clone of commit 21f1deb with ../shared beside it and an empty HOME, unless the row says otherwise. `make record` then ran in the same clone, so doc/corners.md holds that run's tables with its crossings and recorded runs, and doc/datasheet.md quotes the same run. signoff/phaseloop.toml ended SIGNOFF PASS, with its three planted faults caught, and so did signoff/core.toml. The benches of signoff/phaseloop.toml simulate pfd as extracted from its drawn layout and charge_pump as extracted with its parallel mirror units merged (wiring capacitance only), and bias, vco and loop_filter as schematics, with the top level's estimated wire loads between the cells. signoff labels such figures "on the schematic", because the macro's own top level is not drawn. Rows marked model come from the loop model, fed by tables that its bench simulates from those same netlists at the corner. Mismatch rows are 20 fixed-seed samples at tt. The datasheet (doc/datasheet.md) has the fuller table, the pins and operating conditions, the trim procedure and the main curves.
 
 | Row | Specification | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -90,12 +90,12 @@ Every figure below comes from the whole `signoff run` of signoff/phaseloop.toml 
 | spo_untrimmed (ps) | printed | 8.1 | 15.1 | 14.2 |
 | pump_match (%) | at most 2 | 0.047 | 0.064 | 0.051 |
 | pump_floor (%) | at least 5 | 12.2 | 8.2 | 14.2 |
-| six_cycle_error (ns) | at most 1 | 0.25 | 0.28 | 0.13 |
-| model_agreement (ns) | at most 0.25 | 0.021 | 0.033 | 0.013 |
+| six_cycle_error (ns) | at most 1 | 0.26 | 0.28 | 0.12 |
+| model_agreement (ns) | at most 0.25 | 0.022 | 0.028 | 0.011 |
 | phase_margin (deg, model) | at least 50 | 63.0 | 63.6 | 63.0 |
 | lock_time (us, model) | at most 20 | 4.2 | 6.4 | 4.6 |
 | word_error (deg, model) | at most 1.5 | 0.016 | 0.29 | 0.0014 |
-| word_step (deg) | at most 1.5 | 0.016 | | |
+| word_step (deg) | at most 1.5 | 0.029 | | |
 | analog_power (mW) | at most 1.5 | 0.31 | | |
 | pump_buffer_stability (deg) | at least 60 | 91 | 86 | 92 |
 | bias_start (us) | at most 5 | 0.00 | 0.00 | 0.00 |
@@ -138,33 +138,35 @@ The drawn core alone (signoff/core.toml, signoff's own extraction with every uni
 | pfd_skew_complement, UPB fall minus DNB fall (ps) | within 10 | -1.1 | 0.0 | -1.8 |
 | DRC (KLayout deck and Magic), LVS | clean | pfd 1036 um2, 92 devices matched | charge_pump 19,217 um2, 58 devices matched once parallel units merge | |
 
-The trim bench also prints each pump's charge window. At ss_cold they are 873.0 ps for UP and 875.3 ps for DN, against 707.8 and 709.6 ps at the trim conditions, so the PFD's timing moves the trimmed offset by well under a picosecond. bias_startup prints the supply where ena falls again on a falling supply, 1.18 to 1.27 V, about 115 mV below the release. doc/corners.md, written by make corners, holds the crossings and the runs too long for CI. Its sign-off table is that of the ec5db7c run and its crossings and recorded runs are from commit 923bae5, all before the changes above. On the present circuits, 20 mismatch samples give a trimmed offset of -35.2 to 34.4 ps at ss_cold (8 samples outside 20 ps) and 0.7 to 13.6 ps at ff_hot (`signoff sim signoff/phaseloop.toml trim --corner X --samples 20`, commit 83f9c52, whose pfd and charge_pump are those of 5f6a731, with every mirror unit drawn on its own), and the release lies within 1.25 to 1.42 V over 20 samples at tt, ss_cold and ff_hot (`signoff sim signoff/phaseloop.toml bias_startup --corner X --samples 20`, commit f012390, whose bias is that of 5f6a731). The model's step error on loop_word's 184 ns step at tt is 0.014 degree against 0.008 on transistors, and its PFD errors in the ten cycles after the move run 3 to 12 ns below the transistors' (doc/design_notes.md, Loop model and its tables).
+The trim bench also prints each pump's charge window. At ss_cold they are 873.0 ps for UP and 875.3 ps for DN, against 707.8 and 709.6 ps at the trim conditions, so the PFD's timing moves the trimmed offset by well under a picosecond. bias_startup prints the supply where ena falls again on a falling supply, 1.18 to 1.27 V, about 115 mV below the release. doc/corners.md, written by `make record` after the CI run above in the same clone, holds the crossings and the runs too long for CI, all of commit 21f1deb. Every crossing meets its rows but period_jitter, the stretch row. Over 20 mismatch samples the trimmed offset lies from -37.9 to 62.3 ps at ss_cold, 8 samples outside 20 ps (signoff/pending, trim_drift), and from -2.0 to 11.9 ps at ff_hot. loop_word's step reads 0.092 degrees at ss_cold and 0.055 at ff_hot, and the start 1 mV off the tuned vctrl gives 0.66 and 0.14 ns after six cycles. The model's step error on loop_word's 184 ns step at tt is 0.014 degree against 0.029 on transistors in the same run, and its PFD errors in the ten cycles after the move run 1 to 12 ns below the transistors' (doc/design_notes.md, Loop model and its tables).
 
 These runs do not cover:
 - wire resistance in the drawn cells (extraction is capacitance only), or any drawn wire between the cells and the rest of the macro;
 - mismatch of each unit of the pump's mirrors in the macro's runs, since each merged group of units takes one draw with the spread of their mean;
-- mismatch anywhere but the trim and the power-on release at tt in CI, and the word step on transistors anywhere but tt;
+- mismatch anywhere but the trim and the power-on release at tt in CI, and the word step on transistors anywhere but tt in CI (ss_cold and ff_hot are recorded once in doc/corners.md);
 - mismatch, noise, charge injection and the trim code in the loop model, whose tables hold nominal devices at trim code 8;
 - the model against the transistors beyond the six-cycle start in CI and loop_word's step at tt, recorded once outside CI;
 - noise in the time domain, since ngspice's devices are silent in transient.
 
 ## Run time
 
-The clean-clone `.ci/run` of commit ae60733 took 31.7 minutes on 8 cores of a host on which vco_noise's analysis at tt took 40.8 s (29 s on the fastest host seen and about 80 s on a slow one). signoff starts loop_word first, and every other bench of both configurations finished while it ran. signoff runs the planted faults after all the rows, and they added 3.7 minutes at the end.
+The clean-clone `.ci/run` of commit 21f1deb took 32.6 minutes on 8 cores of a host on which vco_noise's analysis at tt took 45.3 s (29 s on the fastest host seen and about 80 s on a slow one). signoff starts loop_word first, and every other bench of both configurations finished while it ran. signoff runs the planted faults after all the rows, and they added 6.1 minutes at the end, 2.5 of them for the logic fault.
 
 | Bench | Corner | Wall time (s) | minutes |
 |---|---|---|---|
-| loop_word | tt | 1674 (3105 s of CPU in two runs) | 110 |
-| loop_start | tt, ss_cold, ff_hot | 469, 453, 457 | 30 |
-| model | tt, ss_cold, ff_hot | 107, 121, 115 | 4 |
-| trim, nominal | tt, ss_cold, ff_hot | 72, 108, 131 | 8 |
-| cp_compliance | tt, ss_cold, ff_hot | 43, 56, 48 | 5 |
-| pfd_rearm | tt, ss_cold, ff_hot | 43, 45, 49 | 4 |
-| vco_noise | tt, ss_cold, ff_hot | 41, 38, 40 | 3 |
-| bias_startup, cp_buffer | each corner | 9 at most | 1 |
-| planted faults of signoff/phaseloop.toml | tt, ss_cold, ff_hot | 220 in all | |
+| loop_word | tt | 1578 | 110 |
+| loop_start | tt, ss_cold, ff_hot | 454, 428, 423 | 30 |
+| logic | tt | 151 | 4 |
+| model | tt, ss_cold, ff_hot | 106, 115, 100 | 4 |
+| trim, nominal | tt, ss_cold, ff_hot | 69, 111, 133 | 8 |
+| flow | once | 95 | 3 |
+| pfd_rearm | tt, ss_cold, ff_hot | 50, 50, 49 | 4 |
+| vco_noise | tt, ss_cold, ff_hot | 45, 32, 44 | 3 |
+| cp_compliance | tt, ss_cold, ff_hot | 43, 42, 39 | 5 |
+| bias_startup, cp_buffer | each corner | 8 at most | 1 |
+| planted faults of signoff/phaseloop.toml | tt, ss_cold, ff_hot | 365 in all | |
 
-On a slow host loop_word takes about 80 minutes alone, so CI takes about 90 minutes there and misses its 30-minute aim (signoff/pending, ci_time). doc/design_notes.md keeps the times of earlier runs.
+On a slow host loop_word takes about 80 minutes alone, so CI takes about 90 minutes there and misses its 30-minute aim (signoff/pending, ci_time). doc/design_notes.md keeps the times of earlier runs. The flow bench ran alone in 118 s of wall time (`signoff sim signoff/phaseloop.toml flow`, commit 30710db with the divider's change), and the logic bench in 153 s (commit ae796a7).
 
 ## Running it
 

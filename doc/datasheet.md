@@ -59,7 +59,7 @@ The macro is signed off at three corners:
 
 ## Trim
 
-The pump's static phase offset is trimmed once in production, at 27 C and 1.8 V, with coincident ref and fb edges. The trim looks for the DN trim code at which the net charge that the pump puts into the filter over one reference cycle is closest to zero. The code sets the DN current from 92% to 107% of nominal in steps of about 1%, code 8 being nominal. A binary search over codes 0 to 15 finds the first code whose net charge is zero or negative, and of that code and the one below it, the one with the smaller charge is chosen. In the make corners run of commit 42604ba the search at tt ran codes 8, 4, 6 and 7 and chose 7, and the trim bench then ran codes 0 and 15 to print the trim's reach (see Trim search below).
+The pump's static phase offset is trimmed once in production, at 27 C and 1.8 V, with coincident ref and fb edges. The trim looks for the DN trim code at which the net charge that the pump puts into the filter over one reference cycle is closest to zero. The code sets the DN current from 92% to 107% of nominal in steps of about 1%, code 8 being nominal. A binary search over codes 0 to 15 finds the first code whose net charge is zero or negative, and of that code and the one below it, the one with the smaller charge is chosen. In the run of commit 21f1deb the search at tt ran codes 8, 4, 6 and 7 and chose 7, and the trim bench then ran codes 0 and 15 to print the trim's reach (see Trim search below).
 
 The code is then applied to trim3 to trim0 and must be held there for as long as the macro runs. The macro has no register of its own for it. The offset at the corners is the one that the code found at 27 C and 1.8 V leaves there.
 
@@ -67,7 +67,7 @@ In the same run the trim reaches from -41.6 ps (code 0) to +50.5 ps (code 15) at
 
 ## Results
 
-Every figure in the tables below comes from the whole `signoff run` of signoff/phaseloop.toml and signoff/core.toml in `make corners` on commit 42604ba, which ended SIGNOFF PASS for both, unless the text says otherwise. doc/corners.md holds that run's own tables. Each corner column holds the figure at that corner, and a blank cell means that the row is judged at tt only, or once.
+Every figure in the tables below comes from `signoff run` of signoff/phaseloop.toml and signoff/core.toml in `make check`, run by `.ci/run` in a clean clone of commit 21f1deb, which ended SIGNOFF PASS for both, unless the text says otherwise. doc/corners.md holds that run's own tables, with the crossings and recorded runs that `make record` then ran in the same clone. Each corner column holds the figure at that corner, and a blank cell means that the row is judged at tt only, or once.
 
 The source column says what was simulated:
 
@@ -83,9 +83,9 @@ Mismatch rows are 20 fixed-seed samples at tt, each trimmed on its own.
 | phase_margin (deg) | at least 50 | 63.0 | 63.6 | 63.0 | model |
 | lock_time (us) | at most 20 | 4.2 | 6.4 | 4.6 | model |
 | word_error (deg) | at most 1.5 | 0.016 | 0.29 | 0.0014 | model |
-| word_step (deg) | at most 1.5 | 0.016 | | | extracted core |
-| six_cycle_error (ns) | at most 1 | 0.25 | 0.28 | 0.13 | extracted core |
-| model_agreement (ns) | at most 0.25 | 0.021 | 0.033 | 0.013 | model against extracted core |
+| word_step (deg) | at most 1.5 | 0.029 | | | extracted core |
+| six_cycle_error (ns) | at most 1 | 0.26 | 0.28 | 0.12 | extracted core |
+| model_agreement (ns) | at most 0.25 | 0.022 | 0.028 | 0.011 | model against extracted core |
 | analog_power (mW) | at most 1.5 | 0.31 | | | extracted core |
 | spo_trimmed (ps) | within 20 | 1.1 | 5.4 | 3.8 | extracted core |
 | spo_trimmed_mismatch (ps, 20 samples) | within 20 | -3.3 to 2.6 | | | extracted core |
@@ -124,13 +124,13 @@ The model bench prints the figures below beside its rows, in the same run. The s
 | lock after 100 us without clk320, from its return (us) | 28.4 | 46.6 | 17.8 |
 | lock from vctrl = 0 with en high (us) | 28.4 | 46.4 | 17.8 |
 
-Some figures fall outside the tables above. With mismatch at ss_cold the trimmed offset spreads from -35.2 to 34.4 ps over 20 samples, 8 of them outside 20 ps, and at ff_hot from 0.7 to 13.6 ps (`signoff sim signoff/phaseloop.toml trim --corner X --samples 20`, commit 83f9c52). The DN switch pair leaves triode at -40 C and 1.62 V, and its threshold mismatch then moves the offset in a way that the trim at 27 C cannot see (Design notes, Drawn core). The period jitter estimate misses its 3 ps stretch target at every corner.
+Some figures fall outside the tables above. They come from `make record` in the same clone. With mismatch at ss_cold the trimmed offset spreads from -37.9 to 62.3 ps over 20 samples, 8 of them outside 20 ps, and at ff_hot from -2.0 to 11.9 ps. loop_word's step reads 0.092 degrees at ss_cold and 0.055 at ff_hot. The DN switch pair leaves triode at -40 C and 1.62 V, and its threshold mismatch then moves the offset in a way that the trim at 27 C cannot see (Design notes, Drawn core). The period jitter estimate misses its 3 ps stretch target at every corner.
 
 These runs do not cover:
 
 - wire resistance in the drawn cells, since extraction is capacitance only, or any drawn wire between the cells and the rest of the macro, whose top level is not drawn;
 - the mismatch of each unit of the pump's mirrors in the macro's benches, since each merged group of units takes one draw with the spread of their mean;
-- mismatch anywhere but the trim and the power-on release at tt, and the word step on transistors anywhere but tt;
+- mismatch anywhere but the trim (at tt in CI, at ss_cold and ff_hot once) and the power-on release at tt, and the word step on transistors anywhere but the three sign-off corners;
 - mismatch, noise, charge injection and any trim code but 8 in the loop model, whose tables hold nominal devices;
 - the model against the transistors beyond the six-cycle start and, outside CI, loop_word's step at tt;
 - noise in the time domain, since ngspice's devices are silent in transient;
@@ -141,7 +141,7 @@ These runs do not cover:
 
 ## Plots
 
-The plots below were made by scripts/datasheet_plots.py in `make corners` on commit 42604ba, from the build folder of the same `signoff run` that gives the tables above. Each PNG names that folder in its metadata.
+The plots below were made by scripts/datasheet_plots.py in `make record` on commit 21f1deb, from the build folder of the same `signoff run` that gives the tables above. Each PNG names that folder in its metadata.
 
 ### VCO tuning
 
@@ -175,6 +175,6 @@ PFD error (fb minus ref at each ref edge) and vctrl in the model's sweep run, fr
 
 ### Drawn core
 
-The drawn pfd (top) and charge_pump, plotted by layout/plot.py in the same `make corners` run from the drawing that the tables describe.
+The drawn pfd (top) and charge_pump, plotted by layout/plot.py in the same `make record` run from the drawing that the tables describe.
 
 ![Drawn pfd and charge_pump](core_layout.png)

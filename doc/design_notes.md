@@ -258,3 +258,7 @@ The model reads a step error of 0.0138 degrees 8 us after the change, against 0.
 loop_word now starts first, since the locked rows are listed longest run first, and signoff/core.toml runs beside signoff/phaseloop.toml with at most 8 simulators (-j 5 and -j 2, loop_word's one job running two). The clean-clone `.ci/run` of commit 3bca820 took 27.5 minutes and failed only on its planted model fault (see Loop model and its tables). That of commit ae60733 took 31.7 minutes and passed. Its bench times are in the README's run-time table. Both ran on a host where vco_noise's analysis at tt took 36 and 40.8 s.
 
 The whole-loop figures of those two runs differ a little, though their circuits, benches and numerics are the same: word_step read 0.0018 and 0.0345 degrees, six_cycle_error at tt 0.2558 and 0.2548 ns, and model_agreement at tt 0.0216 and 0.0206 ns. A `signoff sim` of loop_word at tt on commit 1d22ecf read 0.0081 degrees. The cause was not looked for. Every such spread is far inside its limit. The clean-clone run of commit 12aff78, which changed only the model bench's minutes, its check of its word loads and the docs, took 27.4 minutes and passed, with vco_noise's analysis at tt at 34.7 s, loop_word at 1423 s and the model bench at 101 to 112 s a corner. It read word_step 0.025 degrees, six_cycle_error 0.2558, 0.2833 and 0.1248 ns and model_agreement 0.0216, 0.0339 and 0.0107 ns at tt, ss_cold and ff_hot, and the model's rows equal those of the ae60733 run to the last printed digit.
+
+## The record of the final circuits
+
+- The first `make corners` on commit 42604ba ran its signoff run (SIGNOFF PASS for both configurations), then started every crossing and recorded run at once, among them the two trims over 20 samples, each with signoff's default of one simulator a core, and loop_word twice. About 25 simulators shared the 8 cores, so both trims and the pfd_rearm crossing at ff_1v62_85 ran past their time-outs and gave no figures. make corners is now `make check` followed by `make record`, whose runs each wait until the cores they use are free (at most 8 simulators), and the record comes from the signoff run of make check in the same tree.
