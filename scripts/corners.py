@@ -1,5 +1,6 @@
 """Writes doc/corners.md from the sign-off run, the crossings and the runs recorded once."""
 
+import os
 import re
 import subprocess
 import sys
@@ -43,7 +44,7 @@ FIGURES = re.compile(r"^(\S+) (\S+)(?: (\S+=\S+))?: (.*=.*)$")
 # Every run waits for its cores, so that no more simulators run than the host
 # has cores: the first make corners ran them all at once, and the trims over
 # 20 samples and one pfd_rearm crossing ran past their time-outs.
-HOST_CORES = 8
+HOST_CORES = max(2, os.cpu_count() or 1)
 FREE_CORES = threading.Semaphore(HOST_CORES)
 TAKING = threading.Lock()
 

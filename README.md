@@ -177,4 +177,4 @@ make typ      # builds the logic and draws the core, then every bench at the typ
 make check    # what CI runs: the tests, then signoff run on signoff/phaseloop.toml and signoff/core.toml side by side, and the pending list
 ```
 
-`make draw` draws pfd and charge_pump into build/layout with layout/core.tcl, then extracts the pump with layout/extract.tcl and merges its parallel units with scripts/merge_parallel.py into build/layout/charge_pump.spice, the netlist that signoff/phaseloop.toml simulates. `make layout` also runs the DRC, LVS and extraction of both cells. `make trim` runs the production trim at 27 C and 1.8 V and prints the code and the offsets before and after. `make model` builds the loop model (`make rtl` does too) and runs the model bench, block tables first, at tt, ss_cold and ff_hot. `make corners` runs `make check` and then `make record`, which runs each block's shortest bench at the crossings of scripts/crossings.toml and the runs too long for CI, among them the model on loop_word's step against that run's transistors (scripts/model_step.py), and writes doc/corners.md. It then makes the datasheet's plots from the same sign-off run (scripts/datasheet_plots.py, which needs matplotlib and installs it where it is missing) and plots the drawn core (layout/plot.py). `make record` gives no run more simulators than the host's eight cores. scripts/crossings.toml sits outside signoff/ because CI runs every configuration there whole. CI runs `.ci/run`, which installs pytest and numpy and calls `make check`.
+`make draw` draws pfd and charge_pump into build/layout with layout/core.tcl, then extracts the pump with layout/extract.tcl and merges its parallel units with scripts/merge_parallel.py into build/layout/charge_pump.spice, the netlist that signoff/phaseloop.toml simulates. `make layout` also runs the DRC, LVS and extraction of both cells. `make trim` runs the production trim at 27 C and 1.8 V and prints the code and the offsets before and after. `make model` builds the loop model (`make rtl` does too) and runs the model bench, block tables first, at tt, ss_cold and ff_hot. `make corners` runs `make check` and then `make record`, which runs each block's shortest bench at the crossings of scripts/crossings.toml and the runs too long for CI, among them the model on loop_word's step against that run's transistors (scripts/model_step.py), and writes doc/corners.md. It then makes the datasheet's plots from the same sign-off run (scripts/datasheet_plots.py, which needs matplotlib and installs it where it is missing) and plots the drawn core (layout/plot.py). `make record` runs no more simulators at once than the host has cores (at least two, since loop_word and the trims each take two). scripts/crossings.toml sits outside signoff/ because CI runs every configuration there whole. CI runs `.ci/run`, which installs pytest and numpy and calls `make check`.

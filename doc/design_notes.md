@@ -261,4 +261,4 @@ The whole-loop figures of those two runs differ a little, though their circuits,
 
 ## The record of the final circuits
 
-- The first `make corners` on commit 42604ba ran its signoff run (SIGNOFF PASS for both configurations), then started every crossing and recorded run at once, among them the two trims over 20 samples, each with signoff's default of one simulator a core, and loop_word twice. About 25 simulators shared the 8 cores, so both trims and the pfd_rearm crossing at ff_1v62_85 ran past their time-outs and gave no figures. make corners is now `make check` followed by `make record`, whose runs each wait until the cores they use are free (at most 8 simulators), and the record comes from the signoff run of make check in the same tree.
+- The first `make corners` on commit 42604ba ran its signoff run (SIGNOFF PASS for both configurations), then started every crossing and recorded run at once, among them the two trims over 20 samples, each with signoff's default of one simulator a core, and loop_word twice. About 25 simulators shared the 8 cores, so both trims and the pfd_rearm crossing at ff_1v62_85 ran past their time-outs and gave no figures. make corners is now `make check` followed by `make record`, whose runs each wait until the cores they use are free (no more simulators than the host has cores), and the record comes from the signoff run of make check in the same tree.
