@@ -40,16 +40,16 @@ def main():
     en_ns, clk_start, first_fb, _ = loop.place_start(corner, folder, vctrl, START_NS)
 
     # The first fb edge moves by a few ps from run to run, so the placement
-    # is corrected once if the measured start is off.
+    # is corrected once if the measured start is off, and a second miss fails.
     stop = first_fb + CYCLES * loop.REFERENCE_NS + 60
-    for attempt in range(2):
+
+    def start_run(attempt, clk_start):
         name = f"start{attempt}"
         deck = loop.deck(corner, name, vctrl, clk_start, stop, en_ns=en_ns, wave=f"{name}.txt")
         spice.run(deck, folder, name)
-        errors = loop.pfd_errors(*loop.edge_pairs(folder / f"{name}.txt", corner["vdd"]))
-        if abs(errors[0] - START_NS) < 0.1:
-            break
-        clk_start -= START_NS - errors[0]
+        return loop.pfd_errors(*loop.edge_pairs(folder / f"{name}.txt", corner["vdd"]))
+
+    _, errors = loop.settle_start(start_run, clk_start, START_NS)
     if len(errors) <= CYCLES:
         raise spice.SimulationError(f"only {len(errors)} reference edges")
 

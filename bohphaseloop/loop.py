@@ -1,5 +1,6 @@
 """The whole loop on transistors, with the logic through d_cosim."""
 
+import math
 import os
 from pathlib import Path
 
@@ -11,6 +12,7 @@ CELLS = os.path.expandvars("$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky
 COUNT_NS = 1e3 / 320
 REFERENCE_NS = 64 * COUNT_NS
 OUTPUT_NS = REFERENCE_NS / 51
+START_TOLERANCE_NS = 0.1
 
 # clk320 stays low until its first edge at clk_start, so the counter's first
 # reference edge moves with clk_start alone while reset and enable keep their
@@ -171,3 +173,24 @@ def place_start(corner, folder, vctrl, lead_ns, kvco=None, en_ns=150.0, probes=5
     if fb[0] > ref[0]:
         raise SimulationError(f"{name}: the first ref edge came before the first fb edge")
     return en_ns, fb[0] - lead_ns - (ref[0] - probe_clk), fb[0], vctrl
+
+
+def settle_start(simulate, clk_start_ns, lead_ns, attempts=2, tolerance_ns=START_TOLERANCE_NS):
+    """Runs simulate(attempt, clk_start_ns) until its first PFD error is lead_ns within tolerance_ns.
+
+    simulate returns the PFD errors of one run (fb minus ref, in ns). After a
+    miss, clk320 is moved by the miss for the next run. Returns clk_start and
+    the errors of the run that met the lead.
+    """
+    for attempt in range(attempts):
+        errors = list(simulate(attempt, clk_start_ns))
+        if not errors or not math.isfinite(errors[0]):
+            raise SimulationError(f"start run {attempt}: no first PFD error")
+        miss = errors[0] - lead_ns
+        if abs(miss) < tolerance_ns:
+            return clk_start_ns, errors
+        clk_start_ns += miss
+
+    # A bench that read its cycles from this run would judge another start.
+    raise SimulationError(f"start not placed in {attempts} runs: the first fb edge is {errors[0]:.4f} ns "
+                          f"from ref against {lead_ns:.4f} ns within {tolerance_ns} ns")
