@@ -6,7 +6,9 @@
 * frame 1 (clk320 edge 127) and at count 0 of frame 2 (edge 128), 3.125 ns
 * apart. fb rises with the first of them, as in lock, so the PFD must reset
 * and re-arm before the second. Frames 1 and 2 are simulated whole, and the
-* ref edges in them are counted.
+* ref edges in them are counted. Without the word 0 load two edges still come,
+* 200 ns apart, and UP still follows the second, so their spacing is printed
+* and judged as well.
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/benches/logic.spice

@@ -356,3 +356,129 @@ specification and the lock, which gave E1 to E7.
        should, and the fault is the filter resistor at half its length
        (about 44 degrees).
      - tests/faults/filter_r_half.patch, rerun at every corner.
+
+The built macro was then read from its circuits, benches, model and records,
+with a clean-clone CI run on a slow host, the model run on steps that its
+sweep never makes, and a draw of the trim over mismatch with another seed,
+which gave the cases F1 to F10. The fixes of F2, F3 and F10 are not built,
+and their rows say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - F1
+     - serious
+     - In a clean-clone CI run on a slow host (75.5 minutes) the logic bench
+       and the flow ran past their 4 and 3 minutes, which came from a fast
+       host's 151 and 95 s. They gave no value, and the logic fault then
+       counted as not caught.
+     - Every bench's minutes is at least 1.5 times its time on a slow host,
+       or 5.25 times (3.5 times 1.5) its time on a fast host where no
+       slow-host time is recorded, and at most 110. Each names the time and
+       run that it comes from. loop_word stays at 110, below 1.5 times its
+       84 minutes on the slow host.
+     - The minutes of signoff/phaseloop.toml and signoff/core.toml, listed in
+       the design notes (Bench repairs and time budgets). No clean-clone CI
+       has run on a slow host with them yet.
+   * - F2
+     - serious
+     - The model's pump current follows vctrl at once, while on transistors
+       the UP current takes 40 to 100 ns to follow a vctrl step through the
+       V-to-I and its mirrors. On loop_word's 184 ns step at tt the model's
+       PFD error runs 4 to 12 ns from the transistors' in the first eight
+       cycles, and on a 63-count step the other way at ss_cold it reads a
+       third of their error 8 us after the change and never slips the cycle
+       that they slip. The worst-corner word error is read low.
+     - Not built. The pump current is to follow vctrl through the reference
+       path's response, fitted by the model bench from a transient at the
+       corner.
+     - None yet. Planned: model_step_difference_ns in loop_word, at most
+       1 ns, and the step the other way at tt and ss_cold in make corners.
+   * - F3
+     - minor
+     - The filter table gives C2 = 2.72 pF at tt, while the vctrl node with
+       the pump's output, the V-to-I input and its wire holds 2.92 pF.
+     - Not built. C2 is to be measured with the filter's real loads.
+     - None yet (model bench tables).
+   * - F4
+     - serious
+     - A die trimmed at 27 C and 1.8 V leaves its channel up to 62 ps
+       (5.7 degrees, one phase step) from its neighbours at ss_cold, 8 of 20
+       mismatch samples outside 20 ps, and a draw with another seed alike.
+       The specification's mismatch row is at tt, so no row caught it.
+     - The DN steering charge at cold is removed by a circuit change within
+       nfet_01v8 and pfet_01v8.
+     - Project rows spo_trimmed_mismatch_cold and spo_trimmed_mismatch_hot,
+       20 samples each at ss_cold and ff_hot on the extracted core, from the
+       trim bench.
+   * - F5
+     - minor
+     - The loop crosses over at 526 to 732 kHz (fref/8 to fref/7), so half a
+       reference period of sampling delay leaves 37 to 45 degrees against 63
+       continuous. The binding row is met on the continuous margin, and the
+       sampled model already carries the delay in lock_time and word_error.
+     - None in this round.
+     - sampled_margin_deg, printed by the model bench at every corner.
+   * - F6
+     - serious
+     - pfd_rearm's rows count two ref edges and time UP from the second.
+       With the word 0 load removed from the deck the two edges still come,
+       200 ns apart, and both rows pass, so the case that the bench exists
+       for could vanish unnoticed.
+     - The spacing of the two ref edges is a row of its own,
+       pfd_rearm_spacing_ns, 3.125 ns within 0.05 ns.
+     - pfd_rearm at every corner. A copy of the deck without the word 0 load
+       meets the two old rows and misses the new one at 200.0 ns (design
+       notes, Bench repairs and time budgets).
+   * - F7
+     - serious
+     - Over 20 mismatch samples of the extracted core at ss_cold, 5 samples
+       failed their operating point, ngspice fell back to a transient
+       operating point and vctrl started at 0.655 to 0.728 V instead of the
+       locked 0.87 to 0.91 V. Their trimmed offsets were still counted.
+     - The trim bench fails a sample whose log shows a transient operating
+       point or whose vctrl at the first time point is off its locked value
+       by more than 1 mV, and the operating point is made to converge so
+       that every sample runs.
+     - trim at every corner and the mismatch rows spo_trimmed_mismatch,
+       spo_trimmed_mismatch_cold and spo_trimmed_mismatch_hot.
+   * - F8
+     - minor
+     - The trim search assumed that the charge falls as the code rises and
+       that its zero lies inside the code range. A die beyond the reach, or
+       pins wired in the wrong order, got an end code with no word of it.
+     - The search checks the sign of the charge at both ends, reports a die
+       out of reach with its best code and residual, and fails on the wrong
+       direction.
+     - tests/test_trim.py on a synthetic charge with a known zero, reversed,
+       and beyond each end.
+   * - F9
+     - minor
+     - loop_start corrected the placement of its start once and then went
+       on even when the first PFD error was still not 2 ns within 0.1 ns,
+       so six_cycle_error could come from another start.
+     - The bench fails (non-zero exit) when its second start run still
+       misses 2 ns by 0.1 ns or more.
+     - loop_start at every corner. tests/test_loop.py runs the placement on
+       a synthetic loop: placed at once, fb late, fb early, missed twice,
+       and no first error.
+   * - F10
+     - serious
+     - The production trim runs on a bench that drives ref and fb with
+       coincident edges and holds vctrl. On a die ref and fb come from the
+       logic, which has no mode that makes them coincident, and the pump
+       drives the filter, so the net charge shows only as a drift of vctrl
+       and of the frequency at out. A die cannot be trimmed as specified
+       through the macro's own pins.
+     - Not built. A trim mode (for example fb taken from ref's clock gate
+       through a path matched to the divider's last flop, with the sign of
+       the charge read from the drift of the output frequency) is planned as
+       work of its own after the array.
+     - None. Planned: the trim through the macro's own pins, on the whole
+       loop in transistors.

@@ -262,3 +262,33 @@ The whole-loop figures of those two runs differ a little, though their circuits,
 ## The record of the final circuits
 
 - The first `make corners` on commit 42604ba ran its signoff run (SIGNOFF PASS for both configurations), then started every crossing and recorded run at once, among them the two trims over 20 samples, each with signoff's default of one simulator a core, and loop_word twice. About 25 simulators shared the 8 cores, so both trims and the pfd_rearm crossing at ff_1v62_85 ran past their time-outs and gave no figures. make corners is now `make check` followed by `make record`, whose runs each wait until the cores they use are free (no more simulators than the host has cores), and the record comes from the signoff run of make check in the same tree.
+
+## Bench repairs and time budgets
+
+pfd_rearm exists for word 13 to 0, where two ref edges come one count (3.125 ns) apart and the PFD must re-arm between them. Its rows pfd_rearm_edges and pfd_rearm_delay_ns count the ref edges in frames 1 and 2 and time UP from the second, and both hold for any two edges. Without the word 0 load the word stays 13, ref rises at count 63 of each frame, 200 ns apart, and UP still follows the second edge (Design review, case F6). The spacing that the deck already printed is now judged as a row of its own, pfd_rearm_spacing_ns, 3.125 ns within 0.05 ns. We ran a copy of the deck with the word 0 strobe (272 to 290 ns) taken out of vload, through `signoff sim` of a copy of signoff/phaseloop.toml whose pfd_rearm deck is that copy, beside the bench itself (`signoff sim signoff/phaseloop.toml pfd_rearm --corner tt`), both on commit 401822c.
+
+| Deck at tt | pfd_rearm_edges | pfd_rearm_delay_ns | ref_spacing_ns | pfd_rearm_spacing_ns | Analysis time (s) |
+|---|---|---|---|---|---|
+| as in CI | 2 | 0.4020 | 3.1258 | met | 37.8 |
+| word 0 load removed | 2 | 0.4026 | 200.0004 | missed | 36.6 |
+
+loop_start places the whole loop's start so that the first fb edge comes 2 ns after the first ref edge. That edge moves by a few ps from run to run, so a start run whose first PFD error misses 2 ns by 0.1 ns or more is run once more with clk320 moved by the miss. The bench used to read its six cycles from that second run whatever its first error was (Design review, case F9). The placement is now bohphaseloop.loop.settle_start, which fails the bench with a non-zero exit when the second run still misses, and tests/test_loop.py drives it with a synthetic loop. A good run takes exactly the same simulations as before. At tt the first start run was placed (start_error_ns 1.9982), and the bench read six_cycle_error 0.2548 ns, model_agreement 0.0207 ns, locked_vctrl 0.76547 V and vco_fmax 568.65 MHz in 438 s of CPU and 457 s of wall time (`signoff sim signoff/phaseloop.toml loop_start --corner tt`, commit 401822c), against 0.2558 and 0.0216 ns in the 12aff78 CI run. These runs shared a host on which vco_noise's analysis at tt took 34.8 s (`signoff sim signoff/phaseloop.toml vco_noise --corner tt`, beside loop_start).
+
+signoff stops a run past its bench's minutes, and a run without a value fails. Hosts differ by about 3.5 times in pace: vco_noise's analysis at tt took 29 s on the fastest host seen, 35 to 45 s on others, and about 80 s on the slow host of the 5f6a731 and d6c8e05 runs. In a clean-clone CI run on a slow host the logic bench and the flow ran past their 4 and 3 minutes, which had come from a fast host (Design review, case F1). Every bench's minutes is now at least 1.5 times its time on the slow host, or 5.25 times (3.5 times 1.5) its time on a fast host where the slow host has no time for it, and at most 110. A command bench runs once for each corner and each mismatch sample, so the trim's minutes must hold one sample. make record's 20 samples at ff_hot took 25.2 minutes on two cores of a fast host (Corners and crossings, Runs recorded once, commit 21f1deb), about 150 s of wall time a sample with the contention of a full record, against 133 s for the nominal trim there in CI. 5.25 times 150 s is 13.1 minutes, which a sample of the 20-sample rows at ss_cold and ff_hot needs once they run in CI.
+
+| Bench | Time | Run | minutes |
+|---|---|---|---|
+| loop_word | 84 minutes of wall time, slow host | CI of d6c8e05 | 110 |
+| loop_start | 454 s at tt, fast host (1165 s on the slow host came before the model's start) | CI of 21f1deb | 40 |
+| model | 121 s at ss_cold, fast host | CI of ae60733 | 11 |
+| logic | 153 s, fast host | alone, ae796a7 | 14 |
+| trim | about 150 s a sample at ff_hot, fast host (299 s of CPU for the nominal ff_hot on the slow host, d6c8e05) | make record of 21f1deb | 14 |
+| flow | 118 s, fast host | alone, 30710db | 11 |
+| cp_compliance | 181 s at ss_cold, slow host | CI of 5f6a731 | 5 |
+| pfd_rearm | 50 s at tt, fast host (126 s of analysis on the slow host, d6c8e05) | CI of 21f1deb | 5 |
+| vco_noise | 114 s at ff_hot, slow host (45 s at tt on a fast host, 21f1deb) | CI of 5f6a731 | 4 |
+| bias_startup | 20 s at ff_hot, slow host (8 s on a fast host, 21f1deb) | CI of 5f6a731 | 1 |
+| cp_buffer | 8 s at most, fast host (14 s of analysis at most on the slow host, d6c8e05) | CI of 21f1deb | 1 |
+| cp_match, pfd_overlap (signoff/core.toml) | 15 s at most, fast host | CI of 3bca820 | 2 |
+
+Where both are known we took the larger of the two bounds, and the slow host's deck times are analysis alone, so vco_noise got 4 minutes where 1.5 times its 114 s is 2.9. loop_word cannot meet the rule, since 1.5 times its 84 minutes is 126. It stays at 110, so that a run that cannot finish fails inside signoff before CI's 120 minutes. None of these minutes has yet been tried in a clean-clone CI run on a slow host.
