@@ -84,6 +84,7 @@ check: rtl test draw
 	signoff run -j 2 signoff/core.toml > build/core.log 2>&1; \
 	wait $$macro; \
 	cat build/core.log build/signoff.log
+	python3 scripts/trim_span.py build/signoff/phaseloop/spec/values.csv
 	cat signoff/pending
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	tail -n 1 build/core.log | grep -Eq '^SIGNOFF (PASS|OPEN)'

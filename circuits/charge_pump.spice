@@ -55,8 +55,8 @@ XMSUPD dummy up yup vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 
 * Gate loads, so that up, upb, dn and dnb each carry one UP and one DN
 * switch gate and both splits of the pfd see the same load.
-XMLUP vssa up vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as a DN switch
-XMLUPB vssa upb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as a DN switch
+XMLUP vssa up vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as a DN switch
+XMLUPB vssa upb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as a DN switch
 XMLDN vdda dn vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as an UP switch
 XMLDNB vdda dnb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as an UP switch
 
@@ -80,8 +80,14 @@ XMST3 xdn trim3 xt3 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 
 * DN cascode and steering
 XMNDNC ydn vbn xdn vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as the reference cascode
-XMSDN cpout dn ydn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tens of mV at 10 uA, small charge
-XMSDND dummy dnb ydn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the output switch
+* At -40 C and 1.62 V the DN pair leaves triode (its gate drive above
+* cpout is about one threshold), so ydn follows the gate of the switch that
+* is on and moves by the pair's threshold mismatch at every steer, which the
+* trim at 27 C never sees. No size or body tie keeps the pair in triode at
+* cpout 0.89 V, so the pair is long: 2 um cuts the threshold spread 3.7
+* times, while ydn gains only the gate's own capacitance.
+XMSDN cpout dn ydn vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for a small threshold spread
+XMSDND dummy dnb ydn vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the output switch
 .ends
 
 .subckt charge_pump_buffer vdda vssa ibuf pbias inp inn out

@@ -332,8 +332,8 @@ set pump_size {
     mbnp {4 2}         mbn {0.42 2}
     mbpn {2 2}         mbpx {1.8 4}       mbpc {2.5 0.5}
     mprefc {10 0.5}    mpupc {10 0.5}
-    msup {4 0.15}      msupd {4 0.15}     msdn {1 0.15}     msdnd {1 0.15}
-    mlup {1 0.15}      mlupb {1 0.15}     mldn {4 0.15}     mldnb {4 0.15}
+    msup {4 0.15}      msupd {4 0.15}     msdn {1 2}        msdnd {1 2}
+    mlup {1 2}         mlupb {1 2}     mldn {4 0.15}     mldnb {4 0.15}
     mst0 {0.5 0.15}    mst1 {0.5 0.15}    mst2 {0.5 0.15}   mst3 {1 0.15}
     mtn {4 2}          mtp {8 2}          mload {8 2}
     mn1 {20 0.5}       mn2 {20 0.5}       mp3 {8 0.5}       mp4 {8 0.5}

@@ -1,5 +1,6 @@
 """Makes the datasheet's plots from the bench output of one signoff run."""
 
+import csv
 import re
 import subprocess
 import sys
@@ -144,6 +145,37 @@ def trim_plot(run, out):
     save(figure, out, "trim_offset.png", run, "static phase offset against trim code")
 
 
+MISMATCH_ROWS = {"spo_trimmed_mismatch": "tt", "spo_trimmed_mismatch_cold": "ss_cold",
+                 "spo_trimmed_mismatch_hot": "ff_hot"}
+
+
+def mismatch_plot(run, out):
+    samples = {corner: [] for corner in CORNERS}
+    with open(run / "spec" / "values.csv", newline="") as table:
+        for record in csv.DictReader(table):
+            corner = MISMATCH_ROWS.get(record["row"])
+            where = record["where"].split(" sample ")
+            if corner and len(where) == 2:
+                samples[corner].append((int(where[1]), float(record["value"])))
+    missing = [corner for corner, found in samples.items() if not found]
+    if missing:
+        sys.exit(f"{run}: no trimmed offset samples at {', '.join(missing)}")
+    figure, axes = plt.subplots(figsize=SIZE)
+    for shift, corner in zip((-0.2, 0.0, 0.2), CORNERS):
+        numbers, offsets = zip(*sorted(samples[corner]))
+        span = max(offsets) - min(offsets)
+        axes.plot(np.array(numbers) + shift, offsets, "o", color=COLOURS[corner],
+                  label=f"{corner}, span {span:.1f} ps")
+    axes.axhspan(-SPO_LIMIT_PS, SPO_LIMIT_PS, color="grey", alpha=0.12, label="within 20 ps")
+    axes.set_xlabel("mismatch sample")
+    axes.set_ylabel("trimmed static phase offset (ps)")
+    axes.set_title("Each sample trimmed at 27 C and 1.8 V, offset at the corner")
+    axes.set_xticks(range(1, 21))
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize="small")
+    save(figure, out, "trim_mismatch.png", run, "trimmed offset of each mismatch sample at each corner")
+
+
 def word_plot(run, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in corners(run, "model", "sweep.log"):
@@ -201,7 +233,7 @@ def main():
     if not (run / "spec").is_dir():
         sys.exit(f"{run} has no spec folder, so it is not a signoff run's build folder")
     out.mkdir(parents=True, exist_ok=True)
-    for plot in (vco_plot, pump_plot, trim_plot, word_plot, lock_plot):
+    for plot in (vco_plot, pump_plot, trim_plot, mismatch_plot, word_plot, lock_plot):
         plot(run, out)
 
 
