@@ -26,6 +26,9 @@ STOP = START + CYCLES * PERIOD
 CURRENT_START = 280e-9
 CURRENT_STOP = 300e-9
 
+# how far vctrl may start from its .ic
+VCTRL_TOLERANCE = 1e-3
+
 CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # The core as in the loop, with coincident ref and fb edges. The filter
@@ -85,6 +88,13 @@ xpump vdda 0 up upb dn dnb iref ibuf trim3 trim2 trim1 trim0 ena cpout charge_pu
 vammeter cpout vctrl 0
 xfilter vdda 0 vctrl ena loop_filter
 .ic v(vctrl)={{vlock}}
+
+* The supply detector's latch sits near its trip while the supplies are
+* stepped, and with some mismatch draws at ss_cold neither gmin nor source
+* stepping found the operating point. ngspice then fell back to a transient
+* one, which drops every .ic and started vctrl 0.2 V low. The detector is
+* held ready through the operating point, as in the tuning deck.
+.ic v(xbias.ready)={{vdd}}
 .end
 """
 
@@ -95,19 +105,38 @@ class Core:
     def __init__(self, session):
         self.session = session
         self.runs = 0
+        self.vlock = None
 
     def set(self, code, vdd, temp, vlock, ref_on=1, fb_on=1):
         self.session.alter(temp, code=code, vdd=vdd, vdig=vdd, vlock=f"{vlock:.6f}", ref_on=ref_on, fb_on=fb_on)
+        self.vlock = vlock
+
+    def transient(self, stop, name, vectors):
+        """Runs one transient from the held operating point and writes vectors to name."""
+        lines = self.session.send([f"tran 10p {stop * 1e9:.3f}n 0 50p", f"wrdata {name} v(vctrl) {vectors}",
+                                   "destroy all"])
+        path = self.session.folder / name
+
+        # A transient operating point drops the .ic, so the filter would start off lock.
+        fallback = trim.transient_op_used(lines)
+        if fallback:
+            raise spice.SimulationError(f"{path}: the operating point failed and ngspice used a transient one "
+                                        f"({fallback})")
+        data = read_wrdata(path, ["time", "v(vctrl)"])
+        try:
+            trim.start_error(data["time"], data["v(vctrl)"], self.vlock, VCTRL_TOLERANCE)
+        except ValueError as problem:
+            raise spice.SimulationError(f"{path}: vctrl {problem}") from None
+        return path
 
     def _held_current(self, code, vdd, temp, vlock, ref_on, fb_on):
         """Mean current out of cpout with one switch held on by a lone edge."""
         self.set(code, vdd, temp, vlock, ref_on=ref_on, fb_on=fb_on)
         self.runs += 1
         name = f"held_{self.runs:02d}_{'up' if ref_on else 'dn'}.txt"
-        self.session.send([f"tran 10p {CURRENT_STOP * 1e9:.3f}n 0 50p",
-                           f"wrdata {name} i(vammeter)", "destroy all"])
+        path = self.transient(CURRENT_STOP, name, "i(vammeter)")
         window = CURRENT_STOP - CURRENT_START
-        return trim.cycle_charge(self.session.folder / name, "i(vammeter)", CURRENT_START, window, 1) / window
+        return trim.cycle_charge(path, "i(vammeter)", CURRENT_START, window, 1) / window
 
     def currents(self, code, vdd, temp, vlock):
         """UP and DN currents at cpout, each with only its own switch on."""
@@ -122,10 +151,7 @@ class Core:
         self.set(code, vdd, temp, vlock)
         self.runs += 1
         name = f"trim_{self.runs:02d}_code{code}.txt"
-        self.session.send([f"tran 10p {STOP * 1e9:.3f}n 0 50p",
-                           f"wrdata {name} i(vammeter) i(viref) v(up) v(dn) v(upb) v(dnb) v(cpout) v(xpump.dummy)",
-                           "destroy all"])
-        path = self.session.folder / name
+        path = self.transient(STOP, name, "i(vammeter) i(viref) v(up) v(dn) v(upb) v(dnb) v(cpout) v(xpump.dummy)")
         charge = trim.cycle_charge(path, "i(vammeter)", START, PERIOD, CYCLES)
         icp = trim.cycle_charge(path, "i(viref)", START, PERIOD, CYCLES) / PERIOD
         data = read_wrdata(path, ["time", "v(up)", "v(dn)", "v(upb)", "v(dnb)", "v(cpout)", "v(xpump.dummy)"])
@@ -146,6 +172,15 @@ class Core:
                 "up_width": up_width, "dn_width": dn_width, "dummy": dummy}
 
 
+def check_operating_points(logs):
+    """Fails when any of the logs shows a transient operating point."""
+    for log in logs:
+        fallback = trim.transient_op_used(log.read_text().splitlines())
+        if fallback:
+            raise spice.SimulationError(f"{log}: the operating point failed and ngspice used a transient one "
+                                        f"({fallback})")
+
+
 def main():
     corner = spice.corner()
     folder = corner["folder"]
@@ -161,6 +196,7 @@ def main():
     else:
         vlock_corner = tune.locked_vctrl(corner["header"], netlist, folder / "tune_corner", corner["vdd"],
                                           tolerance=TUNING, slopes=False)["vctrl"]
+    check_operating_points(sorted(folder.glob("tune_*/*.log")))
 
     deck = DECK.format(header=trim_header, netlist=netlist, cells=os.path.expandvars(CELLS), code=NOMINAL_CODE,
                        vlock=vlock_trim, first=FIRST_EDGE * 1e9, period=PERIOD * 1e9,
@@ -186,7 +222,8 @@ def main():
 
         # offset at the corner with the code held
         if at_trim:
-            before, after = results[NOMINAL_CODE], at_trim_code
+            before = results.get(NOMINAL_CODE) or core.measure(NOMINAL_CODE, *trim_conditions)
+            after = at_trim_code
             up_corner, down_corner = up_trim, down_trim
         else:
             before = core.measure(NOMINAL_CODE, *corner_conditions)
@@ -195,9 +232,14 @@ def main():
 
         # the trim's reach at the corner, the offsets at the end codes
         if at_trim:
-            ends = {code: results.get(code) or core.measure(code, *trim_conditions) for code in (0, 15)}
+            ends = {code: results[code] for code in (0, 15)}
         else:
             ends = {code: core.measure(code, *corner_conditions) for code in (0, 15)}
+
+    # again over the whole session, in case a note came after its command's output
+    check_operating_points([folder / "trim_core" / "trim_core.log"])
+    if found.out_of_reach:
+        print(f"out of reach: code {found.code} leaves {found.residual * 1e15:.4f} fC per cycle", file=sys.stderr)
 
     figures = {
         "spo_before_ps": before["offset_ps"],
@@ -205,6 +247,8 @@ def main():
         "reach_code0_ps": ends[0]["offset_ps"],
         "reach_code15_ps": ends[15]["offset_ps"],
         "code": found.code,
+        "out_of_reach": int(found.out_of_reach),
+        "residual_charge_fc": found.residual * 1e15,
         "overlap_ns": after["overlap"] * 1e9,
         "residual_low_ps": residual_low,
         "residual_high_ps": residual_high,

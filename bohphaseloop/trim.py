@@ -88,26 +88,63 @@ def cycle_charge(path, column, start, period, cycles):
         raise DataError(f"{path}: {problem}") from None
 
 
+# ngspice 45 prints this when gmin and source stepping have both failed and it
+# takes the end of a short transient as the operating point. .ic is not held
+# there, so a run that prints it starts away from its initial conditions.
+TRANSIENT_OP = "Transient op started"
+
+
+def transient_op_used(lines):
+    """The first line of ngspice output that reports a transient operating point, or None."""
+    for line in lines:
+        if TRANSIENT_OP in line:
+            return line.strip()
+    return None
+
+
+def start_error(time, value, expected, tolerance):
+    """Difference of a waveform's first sample from the value it must start at."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1 or len(time) < 1:
+        raise ValueError("time and value must be one-dimensional, of equal length and not empty")
+    if time[0] != 0:
+        raise ValueError(f"the waveform starts at {time[0]:.4g} s, not at 0")
+    error = float(value[0] - expected)
+    if not abs(error) <= tolerance:
+        raise ValueError(f"starts at {value[0]:.6f} V against {expected:.6f} V, "
+                         f"{error * 1e3:+.3f} mV off, beyond {tolerance * 1e3:g} mV")
+    return error
+
+
 @dataclass
 class Trim:
     code: int
     bracket: tuple
     charges: dict
+    out_of_reach: bool = False
 
     @property
     def simulations(self):
         return len(self.charges)
+
+    @property
+    def residual(self):
+        """Net charge per cycle left at the chosen code."""
+        return self.charges[self.code]
 
 
 def search(simulate, lowest=LOWEST_CODE, highest=HIGHEST_CODE):
     """Trim code with the least net charge per cycle.
 
     simulate(code) returns the net charge per cycle into the filter, which
-    falls as the code (the DN current) rises. A binary search finds the
-    first code whose charge is zero or negative, then the two codes around
-    that sign change are compared and the smaller charge wins. When the zero
-    lies beyond an end of the range, the end code and its neighbour are
-    compared.
+    must fall as the code (the DN current) rises. Both end codes are run
+    first. When their charges have the same sign the zero lies beyond the
+    range, and the die is out of reach at the nearer end code, whose charge
+    is the residual. Otherwise the zero is interpolated between the ends,
+    the two codes around it are run, and the search steps one code at a
+    time until they bracket the sign change. The one with the smaller
+    charge wins. A charge that rises with the code fails the search.
     """
     if highest <= lowest:
         raise ValueError("the code range needs at least two codes")
@@ -121,15 +158,31 @@ def search(simulate, lowest=LOWEST_CODE, highest=HIGHEST_CODE):
             charges[code] = value
         return charges[code]
 
-    low, high = lowest, highest + 1
-    while low < high:
-        middle = (low + high) // 2
-        if charge(middle) <= 0:
-            high = middle
-        else:
-            low = middle + 1
+    def falls(low, high):
+        if not charge(low) > charge(high):
+            raise ValueError(f"the charge does not fall from code {low} to code {high} "
+                             f"({charge(low):.4g} to {charge(high):.4g} C), so the trim acts the wrong way")
 
-    first = min(max(low - 1, lowest), highest - 1)
+    # end codes
+    falls(lowest, highest)
+    if charge(lowest) < 0:
+        return Trim(code=lowest, bracket=(lowest, lowest), charges=dict(charges), out_of_reach=True)
+    if charge(highest) > 0:
+        return Trim(code=highest, bracket=(highest, highest), charges=dict(charges), out_of_reach=True)
+
+    # codes around the interpolated zero
+    zero = lowest + (highest - lowest) * charge(lowest) / (charge(lowest) - charge(highest))
+    first = min(max(int(np.floor(zero)), lowest), highest - 1)
+    # The end charges keep this walk inside the range, and it never turns back.
+    while True:
+        falls(first, first + 1)
+        if charge(first + 1) > 0:
+            first += 1
+        elif charge(first) < 0:
+            first -= 1
+        else:
+            break
+
     bracket = (first, first + 1)
     best = min(bracket, key=lambda code: abs(charge(code)))
     return Trim(code=best, bracket=bracket, charges=dict(charges))

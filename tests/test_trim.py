@@ -9,7 +9,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from bohphaseloop.edges import DataError
-from bohphaseloop.trim import charge_per_cycle, cycle_charge, offset_ps, overlap, search, time_above, time_below
+from bohphaseloop.trim import (charge_per_cycle, cycle_charge, offset_ps, overlap, search, start_error, time_above,
+                               time_below, transient_op_used)
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 200e-9
@@ -140,39 +141,116 @@ def test_smaller_residual_wins_either_side(zero, best):
     result = search(simulate)
     assert result.bracket == (5, 6)
     assert result.code == best
-    assert calls[0] == 8
-    assert len(calls) == len(set(calls)) <= 5
+    assert not result.out_of_reach
+    assert result.residual == pytest.approx(0.1e-15 * (zero - best))
+    assert calls[:2] == [0, 15]
+    assert len(calls) == len(set(calls)) == 4
+
+
+def test_uneven_steps_walk_to_the_sign_change():
+    # steps of 2 below code 4 and 0.5 above put the straight-line estimate at 8.9, so the walk takes four steps down
+    def simulate(code):
+        return 1e-15 * (8 - 2 * min(code, 4) - 0.5 * max(code - 4, 0))
+    result = search(simulate)
+    assert result.bracket == (4, 5)
+    assert result.code == 4
+    assert list(result.charges) == [0, 15, 8, 9, 7, 6, 5, 4]
 
 
 def test_unequal_residuals_in_both_orders():
     # the lower code has the larger charge here, the upper one there
     for charges, best in (({9: 3.0, 10: -1.0}, 10), ({9: 1.0, 10: -3.0}, 9)):
         def simulate(code, charges=charges):
-            return charges.get(code, 10.0 if code < 9 else -10.0)
+            return charges.get(code, 20.0 - code if code < 9 else -code)
         assert search(simulate).code == best
 
 
-def test_zero_below_the_range_gives_the_lowest_code():
+def test_zero_below_the_range_is_out_of_reach_at_code_0():
     simulate, calls = curve(-3.0)
     result = search(simulate)
+    assert result.out_of_reach
     assert result.code == 0
-    assert result.bracket == (0, 1)
+    assert result.residual == pytest.approx(-0.3e-15)
+    assert len(calls) == 2
 
 
-def test_zero_above_the_range_gives_the_highest_code():
+def test_zero_above_the_range_is_out_of_reach_at_code_15():
     simulate, calls = curve(19.0)
     result = search(simulate)
+    assert result.out_of_reach
     assert result.code == 15
-    assert result.bracket == (14, 15)
+    assert result.residual == pytest.approx(0.4e-15)
+    assert len(calls) == 2
+
+
+def test_zero_on_an_end_code_is_in_reach():
+    for zero in (0.0, 15.0):
+        simulate, calls = curve(zero)
+        result = search(simulate)
+        assert not result.out_of_reach
+        assert result.code == zero
+        assert result.residual == 0
 
 
 def test_exact_zero_on_a_code():
     simulate, calls = curve(11.0)
-    assert search(simulate).code == 11
+    result = search(simulate)
+    assert result.code == 11
+    assert result.residual == 0
+
+
+def test_reversed_trim_pins_fail():
+    # the same die with its code read backwards: the charge rises with the code
+    simulate, calls = curve(5.3, slope=-0.1e-15)
+    with pytest.raises(ValueError, match="does not fall"):
+        search(simulate)
+
+
+def test_charge_that_rises_inside_the_range_fails():
+    def simulate(code):
+        return 1e-15 * {8: -0.5, 9: 0.5}.get(code, 8 - code)
+    with pytest.raises(ValueError, match="from code 8 to code 9"):
+        search(simulate)
+
+
+def test_trim_without_effect_fails():
+    with pytest.raises(ValueError, match="does not fall"):
+        search(lambda code: 1e-16)
 
 
 def test_failed_simulation_stops_the_search():
     def simulate(code):
         return float("nan")
-    with pytest.raises(ValueError, match="code 8"):
+    with pytest.raises(ValueError, match="code 0"):
         search(simulate)
+
+
+# operating point
+
+def test_transient_operating_point_is_found_in_the_log():
+    # stderr of ngspice 45 on a deck whose operating point fails
+    lines = ["Warning: True gmin stepping failed", "Note: Starting source stepping",
+             "Warning: source stepping failed", "Note: Transient op started",
+             "Note: Transient op finished successfully"]
+    assert transient_op_used(lines) == "Note: Transient op started"
+    assert transient_op_used(["Note: Starting dynamic gmin stepping",
+                              "Note: Dynamic gmin stepping completed"]) is None
+
+
+def test_start_within_tolerance_passes():
+    time = np.array([0.0, 1e-11, 2e-11])
+    assert start_error(time, np.array([0.8905, 0.7, 0.7]), 0.891159, 1e-3) == pytest.approx(-0.659e-3)
+
+
+@pytest.mark.parametrize("first", [0.6904, 0.8925])
+def test_start_away_from_the_initial_condition_fails(first):
+    # 0.69 V is the kind of start a transient operating point left, 1.3 mV above just misses
+    with pytest.raises(ValueError, match="mV off"):
+        start_error(np.array([0.0, 1e-11]), np.array([first, 0.891159]), 0.891159, 1e-3)
+
+
+def test_start_without_the_first_point_fails():
+    with pytest.raises(ValueError, match="not at 0"):
+        start_error(np.array([1e-11, 2e-11]), np.array([0.891159, 0.891159]), 0.891159, 1e-3)
+    with pytest.raises(ValueError, match="not empty"):
+        start_error(np.array([]), np.array([]), 0.891159, 1e-3)
