@@ -292,3 +292,35 @@ signoff stops a run past its bench's minutes, and a run without a value fails. H
 | cp_match, pfd_overlap (signoff/core.toml) | 15 s at most, fast host | CI of 3bca820 | 2 |
 
 Where both are known we took the larger of the two bounds, and the slow host's deck times are analysis alone, so vco_noise got 4 minutes where 1.5 times its 114 s is 2.9. loop_word cannot meet the rule, since 1.5 times its 84 minutes is 126. It stays at 110, so that a run that cannot finish fails inside signoff before CI's 120 minutes. None of these minutes has yet been tried in a clean-clone CI run on a slow host.
+
+## Trimmed offset at the ends of the range
+
+A die is trimmed once at 27 C and 1.8 V, and its channel must then stay aligned at every supply and temperature. Over 20 mismatch samples of the extracted core the trimmed offset at ss_cold spread from -37.9 to 62.3 ps (sigma 27 ps, 8 outside 20 ps) with the DN steering pair at 1/0.15, while at ff_hot it stayed within -2.0 to 11.9 ps (doc/corners.md of commit 21f1deb). The rows spo_trimmed_mismatch_cold and spo_trimmed_mismatch_hot now hold it at both ends.
+
+The DN pair is in triode at 27 C and 1.8 V and near saturation at -40 C and 1.62 V, where its gate drive above cpout (0.89 V at lock) is about one threshold. In saturation ydn follows the gate of the switch that is on, less its threshold, so the pair's threshold mismatch moves ydn at every steer and puts C(ydn) times that into cpout. The trim at 27 C never sees that charge. A DC look at one switch carrying 10 uA into a fixed drain gives how far its source moves per volt of threshold (1 is a follower, 0 a closed switch):
+
+| Switch at cpout 0.89 V, ss, -40 C, 1.62 V | Drop (V) | Source per threshold |
+|---|---|---|
+| nfet 1/0.15, body at vssa (as built before) | 0.268 | 0.83 |
+| nfet 4/0.15, body at vssa | 0.167 | 0.83 |
+| nfet 4/0.15, body at its source (own p-well over deep n-well) | 0.069 | 0.77 |
+| nfet 16/0.35, body at its source | 0.015 | 0.19 |
+| nfet 1/0.15 with a pfet 4/0.15 beside it, gate at 0 V | 0.267 | 0.84 |
+| the same at 27 C, 1.8 V, cpout 0.79 V (tt) | 0.038 | 0.19 |
+
+A complementary pair does not help, because the pfet's source at cpout is 0.89 V with its body at vdda, so it stays off at -40 C. The body tie helps only for very wide switches, whose gate capacitance would load dn and dnb several times over. Those figures came from single-device .op runs outside the project's benches.
+
+We then judged the pair on 20 mismatch samples at ss_cold (`signoff sim signoff/phaseloop.toml trim --corner ss_cold --samples 20`, project seed) in a copy of commit 32ffc77 whose schematic and merged extraction had the DN pair and its gate loads XMLUP and XMLUPB (which keep up and upb loaded as dn and dnb are) changed by hand. The well of the body-tied pairs was estimated as 15 to 20 fF from ydn to vdda.
+
+| DN pair and its gate loads | Nominal trimmed offset (ps) | 20 samples (ps) | Sigma (ps) | Outside 20 ps |
+|---|---|---|---|---|
+| 1/0.15, body at vssa (before) | 5.4 | -37.9 to 62.3 | 27 | 8 |
+| 4/0.35, body at ydn | -29.3 (code 3) | stopped after 5 samples, which moved by +24.5 to -37.9 ps from the nominal against +43 to -43 before | | |
+| 8/0.35, body at ydn | -61.7 (code 0, beyond the trim's reach) | stopped after 4 samples | | |
+| 1/1, body at vssa | 6.0 | -32.0 to 25.7 | 13.4 | 2 |
+| 2/1, body at vssa | 7.2 | -21.0 to 24.2 | 14.4 | 4 |
+| 1/2, body at vssa | 1.6 | -16.0 to 28.7 | 10.7 | 1 |
+
+The body-tied pairs moved the PFD's balance (their gates load dn and dnb several times more), so their nominal offset left the 10 ps target and one ran out of trim range; they were dropped before the split was balanced again. A longer switch cuts the pair's threshold spread as the square root of its area while ydn gains only the gate's own capacitance, so 1/2 does best, and it leaves the nominal offset where it was. The DN pair and its gate loads are now 1/2 in the schematic and the drawing.
+
+The one sample still outside 20 ps in that run, sample 1 (28.7 ps), does not come from the switches. With the mismatch of all four switches switched off it still reads 24.4 ps, and its trim code is 2 to 4. A charge offset that a current trim cancels at 27 C drifts with the reset overlap, which is 1.45 times longer at ss_cold, and that die's untrimmed offset is about +40 ps at 27 C, so about 18 ps of drift is left that no change of the pair removes. The devices that make that die's charge offset are shared out among the dummy-branch buffer, the pfd and the mirrors (section Mismatch attribution of the trimmed offset).
