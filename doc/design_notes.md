@@ -262,3 +262,40 @@ The whole-loop figures of those two runs differ a little, though their circuits,
 ## The record of the final circuits
 
 - The first `make corners` on commit 42604ba ran its signoff run (SIGNOFF PASS for both configurations), then started every crossing and recorded run at once, among them the two trims over 20 samples, each with signoff's default of one simulator a core, and loop_word twice. About 25 simulators shared the 8 cores, so both trims and the pfd_rearm crossing at ff_1v62_85 ran past their time-outs and gave no figures. make corners is now `make check` followed by `make record`, whose runs each wait until the cores they use are free (no more simulators than the host has cores), and the record comes from the signoff run of make check in the same tree.
+
+
+## Mismatch attribution of the trimmed offset
+
+Over the 20 mismatch samples of the fixed seed the trimmed offset at ss_cold spreads from -37.9 to 62.3 ps, 8 samples outside 20 ps, while the nominal die reads 5.4 ps (`signoff sim signoff/phaseloop.toml trim --corner ss_cold --samples 20 -j 2`, commit 32ffc77). To find the devices behind that, we reran single samples with the mismatch of one group of devices switched off and every other device on its own draw.
+
+scripts/quiet_devices.py makes those runs. It copies the kit's nfet_01v8, pfet_01v8, pfet_01v8_hvt, res_high_po (with its 0p35 wrapper) and cap_mim_m3_1 subcircuits from the model files that the signoff header includes, under names ending in _quiet, with MC_MM_SWITCH times AGAUSS replaced by 0 times AGAUSS. The AGAUSS call must stay. ngspice draws its numbers in instance order, so a device that drew one number fewer would shift the draw of every device after it. The script then moves the chosen devices onto the quiet copies. Pump devices are named as in the schematic (XMSDN) and found in the merged extraction by walking the connections out from the ports, which matches all 55 FETs of charge_pump. Its `bench` command reruns a command bench on the header and cells of one signoff run folder, with the environment that signoff gives the bench, and with a copy of the standard-cell library in a shadow $PDK_ROOT, because the bench's edge buffers come from there. For example, sample 7 with the DN switches quiet is
+
+```
+python3 scripts/quiet_devices.py bench /tmp/runs/base/spec/trim/ss_cold_sample_7 /tmp/runs/s7_dn_sw \
+    --schematic circuits/charge_pump.spice --quiet charge_pump:XMSDN,XMSDND
+```
+
+and `--quiet pfd:*` or `--quiet '*:*'` switches off a whole cell or everything.
+
+The draws were checked in three ways. In tests/test_quiet_devices.py three equal nfets on one seed are simulated with the middle one quiet, and the other two keep their currents to the last digit while the middle one reads its nominal current. Sample 7 of ss_cold rerun through the script with nothing quiet gave every figure of the bench's own sample 7 to the printed digit. Sample 7 with every device quiet gave the nominal figures (see below).
+
+We judge a group by the drift at code 8, the offset at the corner less the offset at 27 C and 1.8 V, both at code 8. The trimmed offset is that drift plus the trim's residual plus a code term, since the drift grows by about 1.8 ps for each code above 8 (sample 7 drifts by 76.1 ps at code 8 and 62.2 ps at code 0). Quieting a group often moves the code, so the drift at the trimmed code would mix the two. Each cell below gives the trimmed offset in ps with its code, then the drift at code 8 in ps. The nominal drift at code 8 is 4.7 ps (15.1 less 10.4 ps). A group's share is the part of the samples' excess drift over nominal that goes away with it, the sum over samples of the drop times the excess, divided by the sum of the squared excesses.
+
+| Mismatch off | sample 7 | sample 17 | sample 1 | sample 5 | sample 10 | sample 4 | share |
+|---|---|---|---|---|---|---|---|
+| none | 62.3 (0), 76.1 | 51.4 (10), 49.9 | 48.4 (2), 54.3 | -37.9 (11), -40.8 | 6.7 (5), 12.3† | -3.6 (6), 0.8 | |
+| DN switches XMSDN, XMSDND | 0.0 (3), 10.1 | 7.2 (14), -4.9 | 18.4 (3), 29.9 | 1.7 (9), -2.8 | 15.6 (4), 14.7† | -7.1 (6), -1.8 | 87% |
+| UP switches XMSUP, XMSUPD | 62.6 (0), 76.1 | 50.9 (8), 53.5 | 45.8 (2), 56.4 | -37.5 (9), -40.5 | 4.3† (4), 12.3† | 0.2 (7), 1.1 | -2% |
+| all four switches | 0.4 (3), 10.1 | -3.2† (12), -1.7 | 24.4 (4), 31.6 | -2.6 (7), -2.4 | 3.9 (3), 16.8 | -5.9 (7), -2.8 | 85% |
+| DN cascode XMNDNC | 62.4 (0), 76.1 | 51.3 (10), 49.8 | 47.9 (2), 55.8 | -38.2 (11), -41.0 | 10.0† (5), 12.1† | -3.7 (6), 0.8 | -1% |
+| DN mirror and trim units | 60.7 (1), 72.9 | 58.3 (10), 52.0 | 42.2 (1), 56.2 | -33.3 (12), -42.5 | -0.9 (4), 13.1† | 2.0 (6), 2.4 | -0% |
+| UP mirror and cascode | 66.0 (1), 74.4 | 53.4 (9), 54.5 | 44.2 (1), 60.0 | -35.7 (11), -39.8 | 2.7† (4), 13.1† | -0.3 (6), 0.5 | -3% |
+| references and copy | 79.5 (0), 81.3 | 8.5† (11), 49.2 | 48.0 (1), 60.0 | -36.2 (11), -40.1 | 2.5† (6), 1.0 | -6.0 (6), 0.2 | -5% |
+| dummy-branch buffer | 62.1 (0), 76.5 | 51.9 (10), 46.6 | 39.9 (1), 57.1 | -31.7 (12), -39.1 | 8.3† (5), 8.8 | -4.1 (6), -0.5 | 0% |
+| pfd | 61.8 (3), 68.1 | - | - | - | - | - | 11% |
+| pump bias, enable, gate loads | - | - | - | - | - | - | - |
+| bias, V-to-I, filter, edge buffers | - | - | - | - | - | - | - |
+
+† The corner measurement started with cpout near 0.66 V instead of the locked vctrl, see below, and the value is left out of the share.
+
+Measured at commit 443cc02 (circuits as at 32ffc77), one bench run a cell, seeds as the sample numbers.
