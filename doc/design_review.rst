@@ -412,11 +412,13 @@ and their rows say so.
        (5.7 degrees, one phase step) from its neighbours at ss_cold, 8 of 20
        mismatch samples outside 20 ps, and a draw with another seed alike.
        The specification's mismatch row is at tt, so no row caught it.
-     - The DN steering charge at cold is removed by a circuit change within
-       nfet_01v8 and pfet_01v8.
-     - Project rows spo_trimmed_mismatch_cold and spo_trimmed_mismatch_hot,
+     - The DN steering pair is 1/2 instead of 1/0.15, which cuts its
+       threshold spread 3.7 times. It cannot be kept in triode at cpout
+       0.89 V and -40 C with the listed devices.
+     - Project rows spo_trimmed_mismatch_cold (met) and
+       spo_trimmed_mismatch_hot (one sample 0.3 ps outside 20 ps, pending),
        20 samples each at ss_cold and ff_hot on the extracted core, from the
-       trim bench.
+       trim bench (design notes, Trimmed offset at the ends of the range).
    * - F5
      - minor
      - The loop crosses over at 526 to 732 kHz (fref/8 to fref/7), so half a
