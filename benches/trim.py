@@ -89,11 +89,11 @@ vammeter cpout vctrl 0
 xfilter vdda 0 vctrl ena loop_filter
 .ic v(vctrl)={{vlock}}
 
-* The supply detector's latch sits near its trip while the supplies are
-* stepped, and with some mismatch draws at ss_cold neither gmin nor source
-* stepping found the operating point. ngspice then fell back to a transient
-* one, which drops every .ic and started vctrl 0.2 V low. The detector is
-* held ready through the operating point, as in the tuning deck.
+* With some mismatch draws at ss_cold neither gmin nor source stepping
+* found the operating point, and source stepping stalled at the supply
+* detector's trip. ngspice then fell back to a transient operating point,
+* which drops every .ic, so vctrl started 0.2 V low. The detector is held
+* ready through the operating point, as in the tuning deck.
 .ic v(xbias.ready)={{vdd}}
 .end
 """

@@ -262,3 +262,35 @@ The whole-loop figures of those two runs differ a little, though their circuits,
 ## The record of the final circuits
 
 - The first `make corners` on commit 42604ba ran its signoff run (SIGNOFF PASS for both configurations), then started every crossing and recorded run at once, among them the two trims over 20 samples, each with signoff's default of one simulator a core, and loop_word twice. About 25 simulators shared the 8 cores, so both trims and the pfd_rearm crossing at ff_1v62_85 ran past their time-outs and gave no figures. make corners is now `make check` followed by `make record`, whose runs each wait until the cores they use are free (no more simulators than the host has cores), and the record comes from the signoff run of make check in the same tree.
+
+## Trim bench operating point and search
+
+Every trim transient starts from an operating point with vctrl held at its locked value by an .ic. With some mismatch draws at ss_cold that operating point did not converge at -40 C and 1.62 V. Dynamic gmin stepping got down to 1e-12 S but failed on its last step, true gmin stepping stalled near 3.4e-8 S, and source stepping stalled at 80.2% of the supply (1.30 V), which is the trip of the bias cell's supply detector. ngspice 45 then prints `Note: Transient op started` and takes the end of a short transient as the operating point, where the .ic is not held. vctrl started those transients at 0.660 to 0.669 V against locked values of 0.887 to 0.918 V, and their offsets were counted all the same. `signoff sim signoff/phaseloop.toml trim --corner ss_cold --samples 20 -j 2 --seed 3` on commit 32ffc77 hit samples 30005, 30011, 30018 and 30019 (6, 5, 1 and 6 of their 12 transients, all at the corner's supply and temperature), and the same run with `--seed 2` hit none.
+
+The deck now holds the bias cell's ready output at vdd through the operating point with a second .ic, as the tuning deck already does. We found this by replaying the four sessions with one change at a time. More Newton iterations (itl1 = 1000), more gmin or source steps, a larger gmin, rshunt = 1e12 and a .nodeset on vctrl, cpout and the dummy node all left the fallback in place. A .nodeset on ibuf removed it at 0.72 V but not at 0.70 or 0.75 V. The Sparse solver also converged, but it would move every figure a little and slow every run. With ready held, every operating point of the four samples converged by dynamic gmin stepping.
+
+The bench also fails a sample whose operating point fell back, so that its offsets are not counted. It exits with an error when ngspice reports a transient operating point in the output of any transient, in the whole session's log or in the tuning runs' logs, and when vctrl at the first time point of a measured transient lies more than 1 mV from the value it was set to. On a copy of commit 18b870a with the ready .ic taken out, `signoff sim signoff/phaseloop.toml trim --corner ss_cold --samples 5 -j 2 --seed 3` stopped sample 30005 at its first transient at the corner with that message.
+
+The same two runs on commit 18b870a ran all 40 samples without a fallback, and every sample kept its code. The four samples that had been hit moved as below.
+
+| Sample (seed 3) | spo_before_ps, 32ffc77 | spo_before_ps, 18b870a | spo_after_ps, 32ffc77 | spo_after_ps, 18b870a |
+|---|---|---|---|---|
+| 30005 | 53.28 | 65.33 | 15.86 | 27.73 |
+| 30011 | 14.61 | 14.61 | -16.52 | -16.30 |
+| 30018 | -12.99 | -12.99 | -21.94 | -21.94 |
+| 30019 | 12.95 | 3.91 | -5.15 | -14.18 |
+
+Only the code 0 run at the corner of sample 30018 had been hit, and its reach_code0_ps went from -83.65 to -82.07 ps. With seed 3 the trimmed offset now spreads from -21.94 to 58.80 ps, 7 samples outside 20 ps against 6 before. In the other 35 samples every figure but search_simulations and the residual of a die out of reach moved by less than 0.1%, except that the corner offsets of sample 20001 moved by 0.12 ps (14.61 to 14.49 ps at code 0), which was not looked into further. The nominal figures are the same to five digits (`signoff sim signoff/phaseloop.toml trim --corner tt,ss_cold --samples 0 -j 2`).
+
+| Figure | tt, 32ffc77 | tt, 18b870a | ss_cold, 32ffc77 | ss_cold, 18b870a |
+|---|---|---|---|---|
+| spo_before_ps | 8.05298 | 8.05298 | 15.1326 | 15.1326 |
+| spo_after_ps | 1.10123 | 1.10126 | 5.43723 | 5.43721 |
+| code | 7 | 7 | 7 | 7 |
+| reach_code0_ps | -41.5586 | -41.5586 | -56.5524 | -56.5524 |
+| reach_code15_ps | 50.5045 | 50.5045 | 76.7359 | 76.7359 |
+| residual_low_ps | -4.76302 | -4.76300 | -4.55462 | -4.55462 |
+
+The search was a binary search from code 8, which assumed that the charge falls as the code rises and that its zero lies inside codes 0 to 15. It now runs codes 0 and 15 first. When both charges have the same sign, the zero lies beyond the range and the die is out of reach at the nearer end code. The bench prints out_of_reach = 1 and the charge left there as residual_charge_fc, gives residual_low_ps and residual_high_ps both as that code's offset, and measures the offsets at that code as for any other die. Otherwise the zero is interpolated between the end codes, the two codes around it are run, and the search steps one code at a time until two neighbours bracket the sign change. Of those two, the code with the smaller charge wins. A charge that does not fall from the lower to the higher of any two codes compared stops the bench, as trim pins wired in reverse order would.
+
+A search now takes 2 simulations for a die out of reach, and 4 when the interpolation lands in the right step, plus one for each step it misses by. Over the 40 samples above it took 2 in 4 samples, 4 in 34 and 5 in 2. At 27 C and 1.8 V the reach figures reuse the search's end codes, so at tt the bench runs code 8 for spo_before_ps instead, 5 trim transients against 6, and at the other corners the count stays at 8. The CPU time of a sample did not change beyond the spread of the shared host. The old search had chosen code 0 for samples 20001, 20007 and 20009 of seed 2 without saying so. Their charge at code 0 is -0.144, -0.078 and -0.016 fC, so the zero lies below the range, and they now print out_of_reach = 1. Sample 30020 of seed 3 is out of reach at code 15 by 0.0011 fC (-0.11 ps at the trim conditions).
