@@ -266,36 +266,74 @@ The whole-loop figures of those two runs differ a little, though their circuits,
 
 ## Mismatch attribution of the trimmed offset
 
-Over the 20 mismatch samples of the fixed seed the trimmed offset at ss_cold spreads from -37.9 to 62.3 ps, 8 samples outside 20 ps, while the nominal die reads 5.4 ps (`signoff sim signoff/phaseloop.toml trim --corner ss_cold --samples 20 -j 2`, commit 32ffc77). To find the devices behind that, we reran single samples with the mismatch of one group of devices switched off and every other device on its own draw.
+Over the 20 mismatch samples of the fixed seed the trimmed offset at ss_cold spreads from -37.9 to 62.3 ps, 8 samples outside 20 ps, while the nominal die reads 5.4 ps (`signoff sim signoff/phaseloop.toml trim --corner ss_cold --samples 20 -j 2`, commit 32ffc77). The DN switch pair makes most of that drift. Switching off the mismatch of XMSDN and XMSDND alone takes away 87% of the samples' drift beyond nominal and brings all six samples that we reran within 20 ps. The rest comes in amounts of 5 to 15 ps a sample, with either sign, from the bench's own edge buffers, the pfd, and the bias and V-to-I cells. At tt the untrimmed offset's spread comes mostly from the UP switch pair and the pfd, with the dummy-branch buffer and the UP mirror next.
 
-scripts/quiet_devices.py makes those runs. It copies the kit's nfet_01v8, pfet_01v8, pfet_01v8_hvt, res_high_po (with its 0p35 wrapper) and cap_mim_m3_1 subcircuits from the model files that the signoff header includes, under names ending in _quiet, with MC_MM_SWITCH times AGAUSS replaced by 0 times AGAUSS. The AGAUSS call must stay. ngspice draws its numbers in instance order, so a device that drew one number fewer would shift the draw of every device after it. The script then moves the chosen devices onto the quiet copies. Pump devices are named as in the schematic (XMSDN) and found in the merged extraction by walking the connections out from the ports, which matches all 55 FETs of charge_pump. Its `bench` command reruns a command bench on the header and cells of one signoff run folder, with the environment that signoff gives the bench, and with a copy of the standard-cell library in a shadow $PDK_ROOT, because the bench's edge buffers come from there. For example, sample 7 with the DN switches quiet is
+### Method
+
+scripts/quiet_devices.py reruns one sample with the mismatch of chosen devices switched off. It copies the kit's nfet_01v8, pfet_01v8, pfet_01v8_hvt, res_high_po (with its 0p35 wrapper) and cap_mim_m3_1 subcircuits from the model files that the signoff header includes, under names ending in _quiet, with MC_MM_SWITCH times AGAUSS replaced by 0 times AGAUSS. The AGAUSS call must stay. ngspice draws its numbers in instance order, so a device that drew one number fewer would shift the draw of every device after it. The chosen devices are then moved onto the quiet copies. Pump devices are named as in the schematic and found in the merged extraction by walking the connections out from the ports, which matches all 55 FETs of charge_pump. The `bench` command reruns a command bench on the header and cells of one signoff run folder, with the environment that signoff gives the bench (the SIGNOFF_* variables and ngspice's start-up file). The bench's edge buffers come from the standard-cell library under $PDK_ROOT, so the script points $PDK_ROOT at a shadow folder that holds a rewritten copy of that library. For example, sample 7 with the DN switches quiet is
 
 ```
-python3 scripts/quiet_devices.py bench /tmp/runs/base/spec/trim/ss_cold_sample_7 /tmp/runs/s7_dn_sw \
+python3 scripts/quiet_devices.py bench RUN/spec/trim/ss_cold_sample_7 OUT/s7_dn_sw \
     --schematic circuits/charge_pump.spice --quiet charge_pump:XMSDN,XMSDND
 ```
 
-and `--quiet pfd:*` or `--quiet '*:*'` switches off a whole cell or everything.
+where RUN is the folder of the 20-sample signoff run above. `--quiet pfd:*` quiets a whole cell, `--quiet sky130_fd_sc_hd__buf_2:*` the edge buffers and `--quiet '*:*'` everything.
 
-The draws were checked in three ways. In tests/test_quiet_devices.py three equal nfets on one seed are simulated with the middle one quiet, and the other two keep their currents to the last digit while the middle one reads its nominal current. Sample 7 of ss_cold rerun through the script with nothing quiet gave every figure of the bench's own sample 7 to the printed digit. Sample 7 with every device quiet gave the nominal figures (see below).
+The draws were checked three ways. In tests/test_quiet_devices.py three equal nfets on one seed are simulated with the middle one quiet, and the other two keep their currents to the last digit while the middle one reads its nominal current. Sample 7 of ss_cold rerun through the script with nothing quiet gave every figure of the bench's own sample 7 to the printed digit, and with every device quiet every figure of the nominal ss_cold run to the printed digit.
 
-We judge a group by the drift at code 8, the offset at the corner less the offset at 27 C and 1.8 V, both at code 8. The trimmed offset is that drift plus the trim's residual plus a code term, since the drift grows by about 1.8 ps for each code above 8 (sample 7 drifts by 76.1 ps at code 8 and 62.2 ps at code 0). Quieting a group often moves the code, so the drift at the trimmed code would mix the two. Each cell below gives the trimmed offset in ps with its code, then the drift at code 8 in ps. The nominal drift at code 8 is 4.7 ps (15.1 less 10.4 ps). A group's share is the part of the samples' excess drift over nominal that goes away with it, the sum over samples of the drop times the excess, divided by the sum of the squared excesses.
+Each rerun takes about the CPU time of the bench's own sample: 100 to 149 s (mean 122 s) at ss_cold and 63 to 103 s (mean 74 s) at tt, counting ngspice alone.
 
-| Mismatch off | sample 7 | sample 17 | sample 1 | sample 5 | sample 10 | sample 4 | share |
-|---|---|---|---|---|---|---|---|
-| none | 62.3 (0), 76.1 | 51.4 (10), 49.9 | 48.4 (2), 54.3 | -37.9 (11), -40.8 | 6.7 (5), 12.3† | -3.6 (6), 0.8 | |
-| DN switches XMSDN, XMSDND | 0.0 (3), 10.1 | 7.2 (14), -4.9 | 18.4 (3), 29.9 | 1.7 (9), -2.8 | 15.6 (4), 14.7† | -7.1 (6), -1.8 | 87% |
-| UP switches XMSUP, XMSUPD | 62.6 (0), 76.1 | 50.9 (8), 53.5 | 45.8 (2), 56.4 | -37.5 (9), -40.5 | 4.3† (4), 12.3† | 0.2 (7), 1.1 | -2% |
-| all four switches | 0.4 (3), 10.1 | -3.2† (12), -1.7 | 24.4 (4), 31.6 | -2.6 (7), -2.4 | 3.9 (3), 16.8 | -5.9 (7), -2.8 | 85% |
-| DN cascode XMNDNC | 62.4 (0), 76.1 | 51.3 (10), 49.8 | 47.9 (2), 55.8 | -38.2 (11), -41.0 | 10.0† (5), 12.1† | -3.7 (6), 0.8 | -1% |
-| DN mirror and trim units | 60.7 (1), 72.9 | 58.3 (10), 52.0 | 42.2 (1), 56.2 | -33.3 (12), -42.5 | -0.9 (4), 13.1† | 2.0 (6), 2.4 | -0% |
-| UP mirror and cascode | 66.0 (1), 74.4 | 53.4 (9), 54.5 | 44.2 (1), 60.0 | -35.7 (11), -39.8 | 2.7† (4), 13.1† | -0.3 (6), 0.5 | -3% |
-| references and copy | 79.5 (0), 81.3 | 8.5† (11), 49.2 | 48.0 (1), 60.0 | -36.2 (11), -40.1 | 2.5† (6), 1.0 | -6.0 (6), 0.2 | -5% |
-| dummy-branch buffer | 62.1 (0), 76.5 | 51.9 (10), 46.6 | 39.9 (1), 57.1 | -31.7 (12), -39.1 | 8.3† (5), 8.8 | -4.1 (6), -0.5 | 0% |
-| pfd | 61.8 (3), 68.1 | - | - | - | - | - | 11% |
-| pump bias, enable, gate loads | - | - | - | - | - | - | - |
-| bias, V-to-I, filter, edge buffers | - | - | - | - | - | - | - |
+### Drift at ss_cold
 
-† The corner measurement started with cpout near 0.66 V instead of the locked vctrl, see below, and the value is left out of the share.
+We judge a group by the drift at code 8, the offset at the corner less the offset at 27 C and 1.8 V, both at code 8. The trimmed offset is that drift plus the trim's residual plus a code term, since the drift grows by about 1.8 ps for each code above 8 (sample 7 drifts by 76.1 ps at code 8 and 62.2 ps at code 0). Quieting a group often moves the code, so the drift at the trimmed code would mix the two. The nominal drift at code 8 is 4.7 ps (15.1 less 10.4 ps). A group's share is the part of the samples' drift beyond nominal that goes away without its mismatch: the sum over the samples of the drop times the excess, divided by the sum of the squared excesses. The rms change is the root mean square of the drop over the samples, which also shows a group whose effect changes sign from sample to sample. Samples 7, 17, 1 and 5 are the four worst of the 20, and 10 and 4 are typical. Each cell gives the trimmed offset in ps with its code in parentheses, then the drift at code 8 in ps.
 
-Measured at commit 443cc02 (circuits as at 32ffc77), one bench run a cell, seeds as the sample numbers.
+| Mismatch off | sample 7 | sample 17 | sample 1 | sample 5 | sample 10 | sample 4 | share | rms change (ps) |
+|---|---|---|---|---|---|---|---|---|
+| none | 62.3 (0), 76.1 | 51.4 (10), 49.9 | 48.4 (2), 54.3 | -37.9 (11), -40.8 | 6.7 (5), 12.3† | -3.6 (6), 0.8 | | |
+| DN switches XMSDN, XMSDND | 0.0 (3), 10.1 | 7.2 (14), -4.9 | 18.4 (3), 29.9 | 1.7 (9), -2.8 | 15.6 (4), 14.7† | -7.1 (6), -1.8 | 87% | 43.4 |
+| UP switches XMSUP, XMSUPD | 62.6 (0), 76.1 | 50.9 (8), 53.5 | 45.8 (2), 56.4 | -37.5 (9), -40.5 | 4.3† (4), 12.3† | 0.2 (7), 1.1 | -2% | 1.9 |
+| all four switches | 0.4 (3), 10.1 | -3.2† (12), -1.7 | 24.4 (4), 31.6 | -2.6 (7), -2.4 | 3.9 (3), 16.8 | -5.9 (7), -2.8 | 85% | 42.5 |
+| DN cascode XMNDNC | 62.4 (0), 76.1 | 51.3 (10), 49.8 | 47.9 (2), 55.8 | -38.2 (11), -41.0 | 10.0† (5), 12.1† | -3.7 (6), 0.8 | -1% | 0.7 |
+| DN mirror and trim units | 60.7 (1), 72.9 | 58.3 (10), 52.0 | 42.2 (1), 56.2 | -33.3 (12), -42.5 | -0.9 (4), 13.1† | 2.0 (6), 2.4 | -0% | 2.2 |
+| UP mirror and cascode | 66.0 (1), 74.4 | 53.4 (9), 54.5 | 44.2 (1), 60.0 | -35.7 (11), -39.8 | 2.7† (4), 13.1† | -0.3 (6), 0.5 | -3% | 3.4 |
+| references and copy | 79.5 (0), 81.3 | 8.5† (11), 49.2 | 48.0 (1), 60.0 | -36.2 (11), -40.1 | 2.5† (6), 1.0 | -6.0 (6), 0.2 | -5% | 3.5 |
+| dummy-branch buffer | 62.1 (0), 76.5 | 51.9 (10), 46.6 | 39.9 (1), 57.1 | -31.7 (12), -39.1 | 8.3† (5), 8.8 | -4.1 (6), -0.5 | 0% | 2.2 |
+| pfd | 61.8 (3), 68.1 | 69.2 (8), 65.9 | 40.4 (3), 47.6 | -41.8 (11), -43.9 | -2.6† (5), 4.0† | -9.7 (7), -6.7 | 0% | 9.3 |
+| pump bias, enable, gate loads | 61.9 (0), 75.8 | 54.8 (10), 52.1 | 46.9 (2), 56.1 | -37.8 (11), -40.7 | 14.3† (5), 8.2† | -2.6 (6), -0.6 | -1% | 1.4 |
+| bias, V-to-I, filter, edge buffers | 52.0 (0), 66.7 | 51.5 (10), 47.2 | 23.0 (5), 32.9 | -33.1 (10), -33.6 | 1.9 (6), 2.3 | 6.1 (5), 14.0 | 19% | 12.5 |
+| edge buffers (bench) | 68.2 (1), 76.8 | 49.7 (10), 46.1 | 37.8 (6), 39.5 | -26.6 (11), -33.0 | 8.7† (6), 9.1† | 5.6 (5), 13.2 | 11% | 9.5 |
+| bias, V-to-I, filter | 55.6 (0), 65.9 | 57.1 (10), 50.4 | 33.4 (1), 48.9 | -35.9 (11), -41.8 | 7.6 (5), 9.5 | -2.5 (6), 1.6 | 8% | 5.2 |
+
+† The corner measurement started with cpout near 0.66 V instead of the locked vctrl (see below), so the value is left out of the share.
+
+All runs in this section are at commit 443cc02, whose circuits are those of 32ffc77, with the bench's trim search and its seeds (seed = sample number).
+
+The DN switches account for nearly all of the large drifts. Samples 7, 17 and 5 come within 10 ps of nominal without them, and their trimmed offsets fall to 0.0, 7.2 and 1.7 ps. Sample 1 keeps 30 ps of drift without them. About 15 ps of that is the bench's two edge buffers (ref and fb through sky130_fd_sc_hd__buf_2), whose mismatch skews the two edges differently at 27 C and at -40 C, and about 5 ps is the bias and V-to-I cells. The edge buffers add -12 and -8 ps to samples 4 and 5, and the pfd adds -16 ps to sample 17 and 8 ps to sample 7, so their shares are small while their rms changes are 9 to 10 ps. The UP switches, the DN cascode, the DN mirror with its trim units, the UP mirror, the references, the dummy-branch buffer and the pump's bias devices each change the drift by 3.5 ps rms or less. Their mismatch moves the offset at 27 C and at the corner alike, and the trim takes it out.
+
+The DN pair's share agrees with the earlier reading in PFD and charge pump and Drawn core: at ss_cold the switch that is on is near saturation, ydn follows its gate less its threshold, and every steer moves ydn by the pair's threshold difference. The trim at 27 C, where the pair is in triode, does not see that charge. The drift follows the code across samples (sample 7 trims to code 0 and drifts by 62 ps, sample 5 to code 11 and drifts by -36 ps) only because the pair's threshold difference sets both the offset at 27 C and the drift.
+
+### Corner measurements away from the locked vctrl
+
+Some corner measurements of the trim bench start with cpout near 0.66 V (0.652 to 0.663 V) instead of the locked vctrl of about 0.88 V, and cpout stays there through the measured cycle. 0.66 V is near the level that the loop filter's precharge divider sets while ena is low, so we take it that the operating point at -40 C found the bias with ena low, and that the divider had charged C1 before ena rose. ena itself was not probed. It happened in 46 of the 404 corner measurements of the 101 runs at ss_cold in this section, in 16 runs, and never at 27 C. Three samples of the 20-sample signoff run itself are hit: samples 8 and 16 at their trimmed codes, so their trimmed offsets of -19.6 and -12.7 ps were measured at the wrong vctrl, and sample 10 at code 8 and the end codes. With cpout lower the DN pair has more headroom, and the rerun of sample 17 with the references quiet read 8.5 ps at code 11, where its offsets at codes 0 and 15 put about 57 ps. The bench does not check cpout at the start of a measurement, and it should.
+
+### Untrimmed spread at tt
+
+At tt the trim runs at the corner's own conditions, so the question there is the untrimmed offset, 8.1 ps on the nominal die and sigma 21.2 ps over the 20 samples (`signoff sim signoff/phaseloop.toml trim --corner tt --samples 20 -j 2`, commit 32ffc77). We reran samples 13, 7 and 9, the largest offsets either way (-33.0, 42.4 and 38.5 ps). Each cell gives the trimmed offset with its code, then the untrimmed offset in ps. Shares and rms changes are taken as above, on the untrimmed offset against its nominal 8.1 ps.
+
+| Mismatch off | sample 13 | sample 7 | sample 9 | share | rms change (ps) |
+|---|---|---|---|---|---|
+| none | -2.9 (13), -33.0 | -2.1 (1), 42.4 | 1.2 (2), 38.5 | | |
+| DN switches XMSDN, XMSDND | 1.2 (15), -40.1 | 2.3 (3), 34.0 | 1.7 (3), 33.2 | 4% | 7.1 |
+| UP switches XMSUP, XMSUPD | -0.5 (7), 6.2 | -1.7 (1), 42.8 | -0.1 (3), 31.7 | 48% | 23.0 |
+| all four switches | -0.9 (8), -0.9 | 2.7 (3), 34.4 | 1.5 (4), 25.9 | 52% | 20.5 |
+| DN cascode XMNDNC | -2.8 (13), -32.8 | -2.0 (1), 42.5 | 1.2 (2), 38.5 | 0% | 0.1 |
+| DN mirror and trim units | -0.3 (15), -42.1 | -2.6 (2), 35.8 | -2.8 (2), 34.1 | -0% | 7.0 |
+| UP mirror and cascode | 2.4 (14), -33.6 | 0.2 (2), 38.7 | 0.7 (3), 32.5 | 8% | 4.1 |
+| references and copy | -1.4 (13), -31.6 | 2.0 (0), 53.0 | -2.5 (2), 34.9 | -5% | 6.5 |
+| dummy-branch buffer | 1.9 (13), -28.2 | -2.9 (1), 41.6 | -2.1 (3), 29.8 | 13% | 5.8 |
+| pfd | -2.0 (12), -26.7 | 3.1 (5), 23.5 | -1.9 (2), 36.1 | 26% | 11.6 |
+| pump bias, enable, gate loads | -2.7 (13), -32.7 | -2.1 (1), 42.4 | 0.9 (2), 38.7 | 0% | 0.2 |
+| edge buffers (bench) | -2.4 (12), -26.8 | 0.8 (2), 39.2 | -1.5 (0), 48.5 | 2% | 7.0 |
+| bias, V-to-I, filter | 2.3 (14), -33.8 | -2.1 (1), 42.4 | 2.0 (2), 39.7 | -2% | 0.8 |
+
+The UP switches take about half of the spread and the pfd about a quarter, with the dummy-branch buffer (13%) and the UP mirror (8%) next. Sample 13 is almost all UP switch (-33.0 to 6.2 ps without it). Samples 7 and 9 need several groups. The pfd takes 19 ps of sample 7, the DN switches and the DN mirror 4 to 8 ps of each, and the UP switches and the dummy-branch buffer 7 and 9 ps of sample 9, while the references and the edge buffers push the other way by about 10 ps. Three samples are too few for a firm split, but no single device group other than the UP pair stands out. At tt the UP switches are saturated at lock (Vsd 0.23 V against a Vdsat of 0.18 V), and yup follows the gate of whichever is on, as described in PFD and charge pump.
