@@ -224,6 +224,8 @@ def quiet_netlist(netlist, chosen):
             seen.add(current)
         elif words and words[0].lower() == ".ends":
             current = None
+        elif current and words and words[0] == "+" and any(w in KIT_DEVICES for w in words):
+            raise QuietError(f"{current}: a model name on a continuation line: {line}")
         elif current and words and (every_cell or current in everything or words[0] in left.get(current, ())):
             model = next((w for w in words if w in KIT_DEVICES), None)
             if model is None:
@@ -302,10 +304,9 @@ def bench(args):
     library.parent.mkdir(parents=True, exist_ok=True)
     cells = {k: v for k, v in chosen.items() if library_cell.match(k)}
     library.write_text(quiet_netlist((kit / STANDARD_CELLS).read_text(), cells))
-    for entry in ("libs.tech",):
-        link = shadow / "sky130A" / entry
-        if not link.exists():
-            link.symlink_to(kit / "sky130A" / entry)
+    link = shadow / "sky130A/libs.tech"
+    if not link.exists():
+        link.symlink_to(kit / "sky130A/libs.tech")
 
     # ngspice's start-up file, as signoff writes it for the whole run
     start = next((folder / "spice" for folder in run.resolve().parents if (folder / "spice/.spiceinit").exists()), None)
@@ -316,7 +317,7 @@ def bench(args):
     environment = dict(os.environ, PDK_ROOT=str(shadow), PDK="sky130A", SPICE_USERINIT_DIR=str(start),
                        OPENBLAS_NUM_THREADS="1", SIGNOFF_DIR=str(out),
                        SIGNOFF_HEADER=str(out / "header.spice"), SIGNOFF_NETLIST=str(out / "cells.spice"),
-                       SIGNOFF_CORNER=run.name, SIGNOFF_PROCESS=process,
+                       SIGNOFF_CORNER=header_value(header, r"\A\* (\S+)", "title"), SIGNOFF_PROCESS=process,
                        SIGNOFF_VDD=header_value(header, r"^\.param vdd=(\S+)", ".param vdd"),
                        SIGNOFF_TEMP=header_value(header, r"^\.temp (\S+)", ".temp"),
                        SIGNOFF_SEED=header_value(header, r"^\.option seed=(\d+)", "seed"))

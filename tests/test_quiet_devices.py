@@ -83,6 +83,9 @@ def test_unknown_device_or_cell_fails():
         quiet_netlist(text, {"mirror": {"C0"}})
     with pytest.raises(QuietError, match="expected CELL"):
         resolve(["mirror"], text, None)
+    split = text.replace("X6 a_70_10# sw vdda vdda sky130_fd_pr__pfet_01v8", "X6 a_70_10# sw vdda vdda\n+ sky130_fd_pr__pfet_01v8")
+    with pytest.raises(QuietError, match="continuation"):
+        quiet_netlist(split, {"mirror": "*"})
 
 
 def currents(folder, devices, switch):
