@@ -266,7 +266,7 @@ The whole-loop figures of those two runs differ a little, though their circuits,
 
 ## Mismatch attribution of the trimmed offset
 
-Over the 20 mismatch samples of the fixed seed the trimmed offset at ss_cold spreads from -37.9 to 62.3 ps, 8 samples outside 20 ps, while the nominal die reads 5.4 ps (`signoff sim signoff/phaseloop.toml trim --corner ss_cold --samples 20 -j 2`, commit 32ffc77). The DN switch pair makes most of that drift. Switching off the mismatch of XMSDN and XMSDND alone takes away 87% of the samples' drift beyond nominal and brings all six samples that we reran within 20 ps. The rest comes in amounts of 5 to 15 ps a sample, with either sign, from the bench's own edge buffers, the pfd, and the bias and V-to-I cells. At tt the untrimmed offset's spread comes mostly from the UP switch pair and the pfd, with the dummy-branch buffer and the UP mirror next.
+Over the 20 mismatch samples of the fixed seed the trimmed offset at ss_cold spreads from -37.9 to 62.3 ps, 8 samples outside 20 ps, while the nominal die reads 5.4 ps (`signoff sim signoff/phaseloop.toml trim --corner ss_cold --samples 20 -j 2`, commit 32ffc77). The DN switch pair makes most of that drift. Switching off the mismatch of XMSDN and XMSDND alone takes away 87% of the samples' drift beyond nominal and brings all six samples that we reran within 20 ps. The rest comes in amounts of 5 to 16 ps a sample, with either sign, from the bench's own edge buffers, the pfd, and the bias and V-to-I cells. The DN pair takes the same share at fs and sf at -40 C and 1.62 V. At tt the untrimmed offset's spread comes mostly from the UP switch pair and the pfd, with the dummy-branch buffer and the UP mirror next.
 
 ### Method
 
@@ -306,11 +306,26 @@ We judge a group by the drift at code 8, the offset at the corner less the offse
 
 † The corner measurement started with cpout near 0.66 V instead of the locked vctrl (see below), so the value is left out of the share.
 
-All runs in this section are at commit 443cc02, whose circuits are those of 32ffc77, with the bench's trim search and its seeds (seed = sample number).
+Every run in this section is on the circuits and benches of commit 32ffc77, with the bench's own trim search and seeds (the seed is the sample number).
 
 The DN switches account for nearly all of the large drifts. Samples 7, 17 and 5 come within 10 ps of nominal without them, and their trimmed offsets fall to 0.0, 7.2 and 1.7 ps. Sample 1 keeps 30 ps of drift without them. About 15 ps of that is the bench's two edge buffers (ref and fb through sky130_fd_sc_hd__buf_2), whose mismatch skews the two edges differently at 27 C and at -40 C, and about 5 ps is the bias and V-to-I cells. The edge buffers add -12 and -8 ps to samples 4 and 5, and the pfd adds -16 ps to sample 17 and 8 ps to sample 7, so their shares are small while their rms changes are 9 to 10 ps. The UP switches, the DN cascode, the DN mirror with its trim units, the UP mirror, the references, the dummy-branch buffer and the pump's bias devices each change the drift by 3.5 ps rms or less. Their mismatch moves the offset at 27 C and at the corner alike, and the trim takes it out.
 
 The DN pair's share agrees with the earlier reading in PFD and charge pump and Drawn core: at ss_cold the switch that is on is near saturation, ydn follows its gate less its threshold, and every steer moves ydn by the pair's threshold difference. The trim at 27 C, where the pair is in triode, does not see that charge. The drift follows the code across samples (sample 7 trims to code 0 and drifts by 62 ps, sample 5 to code 11 and drifts by -36 ps) only because the pair's threshold difference sets both the offset at 27 C and the drift.
+
+### Drift at fs and sf, -40 C and 1.62 V
+
+scripts/crossings.toml holds two more crossings for this, fs_1v62_m40 and sf_1v62_m40, with nominal R and C as the other crossings at -40 C. The nominal dies trim to 3.3 and -3.5 ps there and drift by 2.5 and 0.6 ps at code 8 (`signoff sim scripts/crossings.toml trim --corner fs_1v62_m40 --samples 2 -j 2`, and the same at sf_1v62_m40). Samples 1 and 2 come from those runs. Samples 7, 17 and 5 were rerun through the script with nothing quiet, on the sample 1 header with the seed changed, which is the only line in which signoff's headers for two samples differ. The same dies drift much as at ss_cold. Their trimmed offsets are 38.5, 5.4, 78.4, 50.2 and -33.6 ps at fs and 34.7, 11.4, 45.8, 58.3 and -47.3 ps at sf for samples 1, 2, 7, 17 and 5. We reran samples 7 and 5, the largest drifts either way, with the groups that mattered at ss_cold and with the UP switches, in the same format as above.
+
+| Mismatch off | fs, sample 7 | fs, sample 5 | sf, sample 7 | sf, sample 5 | share | rms change (ps) |
+|---|---|---|---|---|---|---|
+| none | 78.4 (0), 77.3 | -33.6 (11), -38.1 | 45.8 (2), 56.9 | -47.3 (9), -48.9 | | |
+| DN switches XMSDN, XMSDND | 6.0 (3), 9.7 | 1.6 (8), -0.8 | -8.2 (2), 3.2 | -7.6 (9), -10.9 | 89% | 50.7 |
+| UP switches XMSUP, XMSUPD | 78.2 (0), 77.0 | -33.4 (9), -35.3 | 46.2 (2), 56.9 | -47.7 (7), -48.3 | 1% | 1.5 |
+| all four switches | 4.8 (3), 8.9 | -1.8 (6), 1.9 | -7.9 (2), 2.2 | -16.0 (6), -10.4 | 91% | 51.9 |
+| pfd | 62.4 (1), 68.8 | -41.8 (10), -41.4 | 43.2 (6), 44.5 | -51.2 (9), -51.3 | 8% | 7.8 |
+| edge buffers (bench) | 71.0 (0), 77.9 | -33.9 (11), -39.1 | 48.0 (2), 61.2 | -35.1 (8), -35.0 | 3% | 7.3 |
+
+Again the DN switches make nearly all of the drift (89%), and without them the four cases trim to within 8.2 ps. The pfd and the edge buffers move single samples by up to 12 and 14 ps. The DN mirror, the dummy-branch buffer and the bias cells were not rerun at these corners.
 
 ### Corner measurements away from the locked vctrl
 
