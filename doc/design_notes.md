@@ -314,7 +314,7 @@ The DN pair's share agrees with the earlier reading in PFD and charge pump and D
 
 ### Drift at fs and sf, -40 C and 1.62 V
 
-scripts/crossings.toml holds two more crossings for this, fs_1v62_m40 and sf_1v62_m40, with nominal R and C as the other crossings at -40 C. The nominal dies trim to 3.3 and -3.5 ps there and drift by 2.5 and 0.6 ps at code 8 (`signoff sim scripts/crossings.toml trim --corner fs_1v62_m40 --samples 2 -j 2`, and the same at sf_1v62_m40). Samples 1 and 2 come from those runs. Samples 7, 17 and 5 were rerun through the script with nothing quiet, on the sample 1 header with the seed changed, which is the only line in which signoff's headers for two samples differ. The same dies drift much as at ss_cold. Their trimmed offsets are 38.5, 5.4, 78.4, 50.2 and -33.6 ps at fs and 34.7, 11.4, 45.8, 58.3 and -47.3 ps at sf for samples 1, 2, 7, 17 and 5. We reran samples 7 and 5, the largest drifts either way, with the groups that mattered at ss_cold and with the UP switches, in the same format as above.
+scripts/crossings.toml holds two more crossings for this, fs_1v62_m40 and sf_1v62_m40, with nominal R and C as the other crossings at -40 C. The nominal dies trim to 3.3 and -3.5 ps there and drift by 2.5 and 0.6 ps at code 8 (`signoff sim scripts/crossings.toml trim --corner fs_1v62_m40 --samples 2 -j 2`, and the same at sf_1v62_m40). Samples 1 and 2 come from those runs. Samples 7, 17 and 5 were rerun through the script with nothing quiet, on the sample 1 header with the seed and the title changed, the only lines in which signoff's headers for two samples differ. The same dies drift much as at ss_cold. Their trimmed offsets are 38.5, 5.4, 78.4, 50.2 and -33.6 ps at fs and 34.7, 11.4, 45.8, 58.3 and -47.3 ps at sf for samples 1, 2, 7, 17 and 5. We reran samples 7 and 5, the largest drifts either way, with the groups that mattered at ss_cold and with the UP switches, in the same format as above.
 
 | Mismatch off | fs, sample 7 | fs, sample 5 | sf, sample 7 | sf, sample 5 | share | rms change (ps) |
 |---|---|---|---|---|---|---|
@@ -351,4 +351,4 @@ At tt the trim runs at the corner's own conditions, so the question there is the
 | edge buffers (bench) | -2.4 (12), -26.8 | 0.8 (2), 39.2 | -1.5 (0), 48.5 | 2% | 7.0 |
 | bias, V-to-I, filter | 2.3 (14), -33.8 | -2.1 (1), 42.4 | 2.0 (2), 39.7 | -2% | 0.8 |
 
-The UP switches take about half of the spread and the pfd about a quarter, with the dummy-branch buffer (13%) and the UP mirror (8%) next. Sample 13 is almost all UP switch (-33.0 to 6.2 ps without it). Samples 7 and 9 need several groups. The pfd takes 19 ps of sample 7, the DN switches and the DN mirror 4 to 8 ps of each, and the UP switches and the dummy-branch buffer 7 and 9 ps of sample 9, while the references and the edge buffers push the other way by about 10 ps. Three samples are too few for a firm split, but no single device group other than the UP pair stands out. At tt the UP switches are saturated at lock (Vsd 0.23 V against a Vdsat of 0.18 V), and yup follows the gate of whichever is on, as described in PFD and charge pump.
+The UP switches take about half of the spread and the pfd about a quarter, with the dummy-branch buffer (13%) and the UP mirror (8%) next. Sample 13 is almost all UP switch (-33.0 to 6.2 ps without it). Samples 7 and 9 need several groups. The pfd takes 19 ps of sample 7, the DN switches and the DN mirror 4 to 8 ps of each, and the UP switches and the dummy-branch buffer 7 and 9 ps of sample 9, while the references in sample 7 and the edge buffers in sample 9 push the other way by about 10 ps. Three samples are too few for a firm split, but no single device group other than the UP pair stands out. As described in PFD and charge pump, the UP switches are saturated at lock, so yup follows the gate of whichever is on and every steer moves it by the pair's threshold difference.
