@@ -19,7 +19,7 @@ One count of reference delay moves the output by 51/64 of a cycle, so the output
 | bias | circuits/bias.spice | beta multiplier on res_high_po with start-up, ibuf and imin outputs, power-on timer that holds ena low until the bias and the filter precharge have settled |
 | vco | circuits/vco.spice | source-degenerated V-to-I with a current ceiling and the pump reference mirror (a fixed share of the V-to-I current plus a copy of imin) in the leaf cell vco_vtoi, five current-starved stages and a squaring buffer in vco_ring |
 | pfd | circuits/pfd.spice, layout/core.tcl | tri-state PFD with reset delay and complementary outputs, drawn with its UP and DN halves mirrored about the reset logic |
-| charge_pump | circuits/charge_pump.spice, layout/core.tcl | cascoded current-steering pump, unity-gain buffer on the dummy branch, 4-bit DN trim DAC (92% to 107% in 1% steps); both mirrors drawn as common-centroid arrays of 4% units with dummies at the ends |
+| charge_pump | circuits/charge_pump.spice, layout/core.tcl | cascoded current-steering pump, unity-gain buffer on the dummy branch, 4-bit DN trim DAC (92% to 107% in 1% steps), DN steering pair at L = 2 um so that its threshold mismatch stays small where it saturates at -40 C; both mirrors drawn as common-centroid arrays of 4% units with dummies at the ends |
 | loop_filter | circuits/loop_filter.spice | 17.6 kOhm and 49 pF in series, 2.7 pF across, switched precharge divider to 0.45 vdda |
 | phaseloop | circuits/phaseloop.spice | analog top level, not a listed cell |
 | phase_control | rtl/phase_control.sv, phase_counter.sv, phase_channel.sv | shared 6-bit counter, word register loaded at wrap, L_in = 59 L_out mod 64, compare registered one count ahead, ref = clk320 through the kit's clock gate sky130_fd_sc_hd__dlclkp_1 |
@@ -79,25 +79,32 @@ The bench prints setup and hold slack at both corners, their worst (worst_slack_
 | vco_clk | output | VCO clock to the divider |
 | out | output | 255 MHz LO |
 
+## Trim
+
+A die is trimmed once in production, at 27 C and 1.8 V, and the code is then held at every supply and temperature. The trim bench (benches/trim.py) drives the core with coincident ref and fb edges, holds vctrl at its locked value, and reads the net charge that the pump puts into the filter over one reference cycle. The search (bohphaseloop/trim.py) runs codes 0 and 15 first. When their charges have the same sign, the zero lies beyond the trim's reach, and the die is reported out of reach at the nearer end code with the charge left there (out_of_reach, residual_charge_fc). Otherwise the zero is interpolated between the ends, the two codes around it are run, and the search steps until two neighbouring codes bracket the sign change, keeping the one with less charge. A charge that does not fall as the code rises stops the bench. The bench then measures the offset at the corner with the code held.
+
+Every transient starts from an operating point with vctrl set by an .ic, and the bias cell's ready output is held high through it. A sample whose ngspice log shows a transient operating point (which drops every .ic), or whose vctrl at the first time point lies more than 1 mV from its locked value, fails the bench, so its offsets are never counted. `make check` prints the span of the trimmed offset (largest minus smallest) over the 20 samples of each mismatch row with scripts/trim_span.py, since two channels of an array may come from any two dies.
+
 ## Results
 
-Every figure below comes from `signoff run` of signoff/phaseloop.toml and signoff/core.toml in `make check`, run by `.ci/run` in a clean clone of commit 21f1deb with ../shared beside it and an empty HOME, unless the row says otherwise. `make record` then ran in the same clone, so doc/corners.md holds that run's tables with its crossings and recorded runs, and doc/datasheet.md quotes the same run. signoff/phaseloop.toml ended SIGNOFF PASS, with its three planted faults caught, and so did signoff/core.toml. The benches of signoff/phaseloop.toml simulate pfd as extracted from its drawn layout and charge_pump as extracted with its parallel mirror units merged (wiring capacitance only), and bias, vco and loop_filter as schematics, with the top level's estimated wire loads between the cells. signoff labels such figures "on the schematic", because the macro's own top level is not drawn. Rows marked model come from the loop model, fed by tables that its bench simulates from those same netlists at the corner. Mismatch rows are 20 fixed-seed samples at tt. The datasheet (doc/datasheet.md) has the fuller table, the pins and operating conditions, the trim procedure and the main curves.
+Every figure below comes from `signoff run` of signoff/phaseloop.toml and signoff/core.toml in `make check`, run by `.ci/run` in a clean clone of commit 48832f5 with ../shared beside it and an empty HOME, unless the row says otherwise. `make record` then ran in the same clone, so doc/corners.md holds that run's tables with its crossings and recorded runs, and doc/datasheet.md quotes the same run. signoff/phaseloop.toml ended SIGNOFF OPEN, with its three planted faults caught: every row is met but spo_trimmed_mismatch_hot, which stands in signoff/pending. signoff/core.toml ended SIGNOFF PASS. The benches of signoff/phaseloop.toml simulate pfd as extracted from its drawn layout and charge_pump as extracted with its parallel mirror units merged (wiring capacitance only), and bias, vco and loop_filter as schematics, with the top level's estimated wire loads between the cells. signoff labels such figures "on the schematic", because the macro's own top level is not drawn. Rows marked model come from the loop model, fed by tables that its bench simulates from those same netlists at the corner. Mismatch rows are 20 fixed-seed samples, each trimmed on its own at 27 C and 1.8 V. The datasheet (doc/datasheet.md) has the fuller table, the pins and operating conditions, the trim procedure and the main curves.
 
 | Row | Specification | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| spo_trimmed (ps) | within 20 | 1.1 | 5.4 | 3.8 |
-| spo_trimmed_mismatch (ps, 20 samples) | within 20 | -3.3 to 2.6 | | |
-| spo_untrimmed (ps) | printed | 8.1 | 15.1 | 14.2 |
-| pump_match (%) | at most 2 | 0.047 | 0.064 | 0.051 |
+| spo_trimmed (ps) | within 20 | -1.7 | 7.7 | 9.4 |
+| spo_trimmed_mismatch (ps, 20 samples) | within 20 | -8.2 to 7.6 | | |
+| spo_trimmed_mismatch_cold, _hot (ps, 20 samples, project rows) | within 20 | | -9.5 to 18.7 | 3.2 to 20.3, unmet |
+| spo_untrimmed (ps) | printed | 5.2 | 18.5 | 14.9 |
+| pump_match (%) | at most 2 | 0.056 | 0.074 | 0.108 |
 | pump_floor (%) | at least 5 | 12.2 | 8.2 | 14.2 |
-| six_cycle_error (ns) | at most 1 | 0.26 | 0.28 | 0.12 |
-| model_agreement (ns) | at most 0.25 | 0.022 | 0.028 | 0.011 |
+| six_cycle_error (ns) | at most 1 | 0.24 | 0.27 | 0.11 |
+| model_agreement (ns) | at most 0.25 | 0.021 | 0.029 | 0.0060 |
 | phase_margin (deg, model) | at least 50 | 63.0 | 63.6 | 63.0 |
 | lock_time (us, model) | at most 20 | 4.2 | 6.4 | 4.6 |
 | word_error (deg, model) | at most 1.5 | 0.016 | 0.29 | 0.0014 |
-| word_step (deg) | at most 1.5 | 0.029 | | |
+| word_step (deg) | at most 1.5 | 0.013 | | |
 | analog_power (mW) | at most 1.5 | 0.31 | | |
-| pump_buffer_stability (deg) | at least 60 | 91 | 86 | 92 |
+| pump_buffer_stability (deg) | at least 60 | 90 | 86 | 89 |
 | bias_start (us) | at most 5 | 0.00 | 0.00 | 0.00 |
 | period_jitter (ps, estimate from .noise) | at most 3, stretch | 7.9, unmet | 6.5, unmet | 8.9, unmet |
 | logic_bench (failures, logic around the model at tt) | 0 | 0 | | |
@@ -107,11 +114,12 @@ Every figure below comes from `signoff run` of signoff/phaseloop.toml and signof
 | vco_fmax (MHz, project row) | at most 650 | 569 | 434 | 619 |
 | locked_vctrl (V, project row) | 0.65 to 1.0 | 0.765 | 0.891 | 0.712 |
 | pfd_rearm_edges (project row) | exactly 2 | 2 | 2 | 2 |
-| pfd_rearm_delay_ns (ns, project row) | at most 1.5 | 0.40 | 0.60 | 0.31 |
+| pfd_rearm_delay_ns (ns, project row) | at most 1.5 | 0.41 | 0.61 | 0.32 |
+| pfd_rearm_spacing_ns (ns, project row) | 3.075 to 3.175 | 3.126 | 3.125 | 3.126 |
 | power_on_release (V, project row) | 1.1 to 1.5 | 1.34 | 1.32 | 1.38 |
 | power_on_release_mismatch (V, project row, 20 samples) | 1.1 to 1.5 | 1.27 to 1.38 | | |
 
-logic_slack is the worst of setup and hold at both corners, setup at ss_n40C_1v60 from the divider's run flop to its last flop. Setup is 0.113 and 1.138 ns and hold 0.695 and 0.207 ns at ss_n40C_1v60 and ff_n40C_1v95, on 185 cells. The logic bench checked 15674 counter frames and 374 loads, 125 of them within a count of the wrap, and its worst output phase was 0.017 degrees from its word's position.
+logic_slack is the worst of setup and hold at both corners, setup at ss_n40C_1v60 from the divider's run flop to its last flop, on 185 cells. The spans of the trimmed offset over the 20 samples (scripts/trim_span.py) are 15.9 ps at tt, 28.1 ps at ss_cold and 17.1 ps at ff_hot. Samples 7 and 16 are out of the trim's reach at 27 C at every corner (out_of_reach), and their end codes leave them within 8.7 ps there. The trim's reach at tt runs from -46.5 ps (code 0) to +48.4 ps (code 15) against the untrimmed 5.2 ps, while the untrimmed offset over the 20 samples at tt spreads from -50.1 to 54.7 ps with a sigma of 21.4 ps (signoff/pending, untrimmed_spread).
 
 The model bench also prints the figures below in the same run. The sampled margin takes half a reference period of delay off the continuous one, and the slowest pole is taken over the loop gain at 0.8, 1.0 and 1.2 of nominal with the corner's own R and C. The lock times other than lock_time are printed only, and lock_power_up_us counts from vdda at 90%.
 
@@ -126,47 +134,49 @@ The model bench also prints the figures below in the same run. The sampled margi
 | lock_from_zero_us, vctrl = 0 with en high | 28.4 | 46.4 | 17.8 |
 | worst long-way step, words 12 to 13 (deg) | 0.016 | 0.29 | 0.0014 |
 
-The trim's reach at tt runs from -41.6 ps (code 0) to +50.5 ps (code 15) against the untrimmed 8.1 ps. Over the 20 samples at tt the untrimmed offset has a sigma of 21.2 ps, and the reach covers dies whose untrimmed offset lies within -62.2 to 69.6 ps, 99.75% of them, so about 2.5 in 1000 per channel cannot be trimmed into 20 ps (doc/design_notes.md, Trim reach).
-
 The drawn core alone (signoff/core.toml, signoff's own extraction with every unit a device, same run):
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| pump_match on the drawn pump, its reference from real sources (%) | at most 2 | 0.053 | 0.036 | 0.072 |
-| pfd_reset_overlap (ns) | 0.4 to 1.0 | 0.60 | 0.87 | 0.48 |
-| pfd_skew, UP rise minus DN rise (ps) | within 10 | -3.8 | -4.8 | -3.2 |
-| pfd_skew_complement, UPB fall minus DNB fall (ps) | within 10 | -1.1 | 0.0 | -1.8 |
-| DRC (KLayout deck and Magic), LVS | clean | pfd 1036 um2, 92 devices matched | charge_pump 19,217 um2, 58 devices matched once parallel units merge | |
+| pump_match on the drawn pump, its reference from real sources (%) | at most 2 | 0.062 | 0.040 | 0.110 |
+| pfd_reset_overlap (ns) | 0.4 to 1.0 | 0.60 | 0.87 | 0.47 |
+| pfd_skew, UP rise minus DN rise (ps) | within 10 | -0.04 | 1.7 | -0.6 |
+| pfd_skew_complement, UPB fall minus DNB fall (ps) | within 10 | -0.03 | 5.8 | -1.1 |
+| DRC (KLayout deck and Magic), LVS | clean | pfd 1036 um2, 92 devices matched | charge_pump 19,400 um2, 58 devices matched once parallel units merge | |
 
-The trim bench also prints each pump's charge window. At ss_cold they are 873.0 ps for UP and 875.3 ps for DN, against 707.8 and 709.6 ps at the trim conditions, so the PFD's timing moves the trimmed offset by well under a picosecond. bias_startup prints the supply where ena falls again on a falling supply, 1.18 to 1.27 V, about 115 mV below the release. doc/corners.md, written by `make record` after the CI run above in the same clone, holds the crossings and the runs too long for CI, all of commit 21f1deb. Every crossing meets its rows but period_jitter, the stretch row. Over 20 mismatch samples the trimmed offset lies from -37.9 to 62.3 ps at ss_cold, 8 samples outside 20 ps (signoff/pending, trim_drift), and from -2.0 to 11.9 ps at ff_hot. loop_word's step reads 0.092 degrees at ss_cold and 0.055 at ff_hot, and the start 1 mV off the tuned vctrl gives 0.66 and 0.14 ns after six cycles. The model's step error on loop_word's 184 ns step at tt is 0.014 degree against 0.029 on transistors in the same run, and its PFD errors in the ten cycles after the move run 1 to 12 ns below the transistors' (doc/design_notes.md, Loop model and its tables).
+The DN steering pair and its two gate loads are 1/2 instead of 1/0.15 (doc/design_notes.md, Trimmed offset at the ends of the range). At -40 C and 1.62 V the pair saturates, and its threshold mismatch then moves ydn at every steer, which the trim at 27 C never sees. The longer pair has 3.7 times less threshold spread, and the trimmed offset over the 20 samples at ss_cold went from -37.9 to 62.3 ps to -9.5 to 18.7 ps. The trim bench also prints each pump's charge window. At ss_cold they are 866.9 ps for UP and 870.5 ps for DN, against 701.3 and 702.6 ps at the trim conditions. doc/corners.md, written by `make record` after the CI run above in the same clone, holds the crossings and the runs too long for CI, all of commit 48832f5. {RECORD}
 
 These runs do not cover:
 - wire resistance in the drawn cells (extraction is capacitance only), or any drawn wire between the cells and the rest of the macro;
 - mismatch of each unit of the pump's mirrors in the macro's runs, since each merged group of units takes one draw with the spread of their mean;
-- mismatch anywhere but the trim and the power-on release at tt in CI, and the word step on transistors anywhere but tt in CI (ss_cold and ff_hot are recorded once in doc/corners.md);
-- mismatch, noise, charge injection and the trim code in the loop model, whose tables hold nominal devices at trim code 8;
+- mismatch anywhere but the trim (20 samples at each sign-off corner) and the power-on release at tt in CI, and the word step on transistors anywhere but tt in CI (ss_cold and ff_hot are recorded once in doc/corners.md);
+- the trim through the macro's own pins, since the trim bench drives the core with coincident edges that the logic has no mode to make (signoff/pending, trim_through_pins);
+- the trim bench's own edge buffers, which carry mismatch and move single samples by up to about 15 ps at ss_cold (doc/design_notes.md, Mismatch attribution of the trimmed offset);
+- mismatch, noise, charge injection and the trim code in the loop model, whose tables hold nominal devices at trim code 8, and the pump's lag through its reference path (signoff/pending, model_pump_lag);
 - the model against the transistors beyond the six-cycle start in CI and loop_word's step at tt, recorded once outside CI;
 - noise in the time domain, since ngspice's devices are silent in transient.
 
 ## Run time
 
-The clean-clone `.ci/run` of commit 21f1deb took 32.6 minutes on 8 cores of a host on which vco_noise's analysis at tt took 45.3 s (29 s on the fastest host seen and about 80 s on a slow one). signoff starts loop_word first, and every other bench of both configurations finished while it ran. signoff runs the planted faults after all the rows, and they added 6.1 minutes at the end, 2.5 of them for the logic fault.
+The clean-clone `.ci/run` of commit 48832f5 took 39.7 minutes on 8 cores of a fast host, on which vco_noise's analysis at tt took 34.2 s (29 s on the fastest host seen and about 80 s on the slow one). `make record` ran in the same clone at the lowest scheduling priority from the first minute on, so it took only the cores that CI left idle. signoff starts loop_word first, and every other bench of both configurations finished while it ran. signoff runs the planted faults after all the rows, and they added 5.2 minutes at the end. The whole run used 199 minutes of CPU.
 
 | Bench | Corner | Wall time (s) | minutes |
 |---|---|---|---|
-| loop_word | tt | 1578 | 110 |
-| loop_start | tt, ss_cold, ff_hot | 454, 428, 423 | 30 |
-| logic | tt | 151 | 4 |
-| model | tt, ss_cold, ff_hot | 106, 115, 100 | 4 |
-| trim, nominal | tt, ss_cold, ff_hot | 69, 111, 133 | 8 |
-| flow | once | 95 | 3 |
-| pfd_rearm | tt, ss_cold, ff_hot | 50, 50, 49 | 4 |
-| vco_noise | tt, ss_cold, ff_hot | 45, 32, 44 | 3 |
-| cp_compliance | tt, ss_cold, ff_hot | 43, 42, 39 | 5 |
-| bias_startup, cp_buffer | each corner | 8 at most | 1 |
-| planted faults of signoff/phaseloop.toml | tt, ss_cold, ff_hot | 365 in all | |
+| loop_word | tt | 1532 | 110 |
+| loop_start | tt, ss_cold, ff_hot | 442, 417, 467 | 40 |
+| logic | tt | 147 | 14 |
+| model | tt, ss_cold, ff_hot | 103, 120, 106 | 11 |
+| trim, nominal | tt, ss_cold, ff_hot | 56, 99, 119 | 14 |
+| trim, one mismatch sample | tt, ss_cold, ff_hot | 51 to 75, 103 to 123, 116 to 135 | 14 |
+| flow | once | 92 | 11 |
+| pfd_rearm | tt, ss_cold, ff_hot | 39, 38, 38 | 5 |
+| vco_noise | tt, ss_cold, ff_hot | 34, 28, 35 | 4 |
+| cp_compliance | tt, ss_cold, ff_hot | 36, 36, 33 | 5 |
+| bias_startup, cp_buffer | each corner | 6 at most | 1 |
+| cp_match, pfd_overlap (signoff/core.toml) | each corner | 26 at most | 2 |
+| planted faults of signoff/phaseloop.toml | tt, ss_cold, ff_hot | 311 in all | |
 
-On a slow host loop_word takes about 80 minutes alone, so CI takes about 90 minutes there and misses its 30-minute aim (signoff/pending, ci_time). doc/design_notes.md keeps the times of earlier runs. The flow bench ran alone in 118 s of wall time (`signoff sim signoff/phaseloop.toml flow`, commit 30710db with the divider's change), and the logic bench in 153 s (commit ae796a7).
+Each bench's minutes is at least 1.5 times its time on the slow host, or 5.25 times its time on a fast host where no slow-host time is recorded, and at most 110 (doc/design_notes.md, Bench repairs and time budgets). The 60 trim samples cost about 110 minutes of CPU here. On the slow host a sample takes about 3.5 times as long (up to about 8 minutes at ff_hot), the samples share the cores left beside loop_word's two simulators, and CI there should take about 100 minutes against its hard limit of 120 and its 30-minute aim (signoff/pending, ci_time). That estimate is scaled from this run and was not measured.
 
 ## Running it
 

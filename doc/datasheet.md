@@ -59,15 +59,15 @@ The macro is signed off at three corners:
 
 ## Trim
 
-The pump's static phase offset is trimmed once in production, at 27 C and 1.8 V, with coincident ref and fb edges. The trim looks for the DN trim code at which the net charge that the pump puts into the filter over one reference cycle is closest to zero. The code sets the DN current from 92% to 107% of nominal in steps of about 1%, code 8 being nominal. A binary search over codes 0 to 15 finds the first code whose net charge is zero or negative, and of that code and the one below it, the one with the smaller charge is chosen. In the run of commit 21f1deb the search at tt ran codes 8, 4, 6 and 7 and chose 7, and the trim bench then ran codes 0 and 15 to print the trim's reach (see Trim search below).
+The pump's static phase offset is trimmed once in production, at 27 C and 1.8 V, with coincident ref and fb edges. The trim looks for the DN trim code at which the net charge that the pump puts into the filter over one reference cycle is closest to zero. The code sets the DN current from 92% to 107% of nominal in steps of about 1%, code 8 being nominal. The search runs codes 0 and 15 first. When their charges have the same sign the die is out of reach, and the nearer end code is kept with the charge it leaves. Otherwise the zero is interpolated between the ends, the two codes around it are run, and the search steps until two neighbouring codes bracket the sign change, keeping the one with the smaller charge. In the run of commit 48832f5 the search at tt ran codes 0, 15, 6 and 7 and chose 7, and code 8 was then run for the untrimmed offset (see Trim search below). A sample whose operating point fell back to a transient one, or whose vctrl started more than 1 mV off its locked value, fails the bench.
 
 The code is then applied to trim3 to trim0 and must be held there for as long as the macro runs. The macro has no register of its own for it. The offset at the corners is the one that the code found at 27 C and 1.8 V leaves there.
 
-In the same run the trim reaches from -41.6 ps (code 0) to +50.5 ps (code 15) at tt, against the untrimmed 8.1 ps. Over 20 mismatch samples at tt the untrimmed offset has a sigma of 21.2 ps, and the trim brings a die into 20 ps when its untrimmed offset lies within -62.2 to 69.6 ps (`signoff sim signoff/phaseloop.toml trim --corner tt`, commit 10a2d27). That is 99.75% of dies, so about 2.5 channels in 1000 cannot be trimmed into 20 ps (Design notes, Trim reach).
+In the same run the trim reaches from -46.5 ps (code 0) to +48.4 ps (code 15) at tt, against the untrimmed 5.2 ps. Over the 20 mismatch samples at tt the untrimmed offset spreads from -50.1 to 54.7 ps with a sigma of 21.4 ps, and 2 of the 20 dies lie beyond the reach at 27 C (Design notes, Trim reach).
 
 ## Results
 
-Every figure in the tables below comes from `signoff run` of signoff/phaseloop.toml and signoff/core.toml in `make check`, run by `.ci/run` in a clean clone of commit 21f1deb, which ended SIGNOFF PASS for both, unless the text says otherwise. doc/corners.md holds that run's own tables, with the crossings and recorded runs that `make record` then ran in the same clone. Each corner column holds the figure at that corner, and a blank cell means that the row is judged at tt only, or once.
+Every figure in the tables below comes from `signoff run` of signoff/phaseloop.toml and signoff/core.toml in `make check`, run by `.ci/run` in a clean clone of commit 48832f5, which ended SIGNOFF PASS for both, unless the text says otherwise. doc/corners.md holds that run's own tables, with the crossings and recorded runs that `make record` then ran in the same clone. Each corner column holds the figure at that corner, and a blank cell means that the row is judged at tt only, or once.
 
 The source column says what was simulated:
 
@@ -76,41 +76,43 @@ The source column says what was simulated:
 - model: the real-number loop model, which runs the product logic on block tables that its bench simulates from the same netlists at the same corner.
 - drawn core: the drawn pfd and charge_pump alone, with signoff's own extraction in which every unit is a device.
 
-Mismatch rows are 20 fixed-seed samples at tt, each trimmed on its own.
+Mismatch rows are 20 fixed-seed samples, each trimmed on its own at 27 C and 1.8 V: spo_trimmed_mismatch at tt, and the project's rows spo_trimmed_mismatch_cold and spo_trimmed_mismatch_hot at ss_cold and ff_hot. The spans of the trimmed offset over the 20 samples are 15.9 ps at tt, 28.1 ps at ss_cold and 17.1 ps at ff_hot. Two of the 20 dies at each corner are out of the trim's reach at 27 C, and their end code leaves them within 8.7 ps there (samples 7 and 16 at every corner).
 
 | Row | Specification | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | phase_margin (deg) | at least 50 | 63.0 | 63.6 | 63.0 | model |
 | lock_time (us) | at most 20 | 4.2 | 6.4 | 4.6 | model |
 | word_error (deg) | at most 1.5 | 0.016 | 0.29 | 0.0014 | model |
-| word_step (deg) | at most 1.5 | 0.029 | | | extracted core |
-| six_cycle_error (ns) | at most 1 | 0.26 | 0.28 | 0.12 | extracted core |
-| model_agreement (ns) | at most 0.25 | 0.022 | 0.028 | 0.011 | model against extracted core |
+| word_step (deg) | at most 1.5 | 0.013 | | | extracted core |
+| six_cycle_error (ns) | at most 1 | 0.24 | 0.27 | 0.11 | extracted core |
+| model_agreement (ns) | at most 0.25 | 0.021 | 0.029 | 0.0060 | model against extracted core |
 | analog_power (mW) | at most 1.5 | 0.31 | | | extracted core |
-| spo_trimmed (ps) | within 20 | 1.1 | 5.4 | 3.8 | extracted core |
-| spo_trimmed_mismatch (ps, 20 samples) | within 20 | -3.3 to 2.6 | | | extracted core |
-| spo_untrimmed (ps) | printed | 8.1 | 15.1 | 14.2 | extracted core |
-| pump_match (%) | at most 2 | 0.047 | 0.064 | 0.051 | extracted core |
+| spo_trimmed (ps) | within 20 | -1.7 | 7.7 | 9.4 | extracted core |
+| spo_trimmed_mismatch (ps, 20 samples) | within 20 | -8.2 to 7.6 | | | extracted core |
+| spo_trimmed_mismatch_cold and _hot (ps, 20 samples, project rows) | within 20 | | -9.5 to 18.7 | 3.2 to 20.3, unmet | extracted core |
+| spo_untrimmed (ps) | printed | 5.2 | 18.5 | 14.9 | extracted core |
+| pump_match (%) | at most 2 | 0.056 | 0.074 | 0.108 | extracted core |
 | pump_floor (%) | at least 5 | 12.2 | 8.2 | 14.2 | extracted core |
-| pump_buffer_stability (deg) | at least 60 | 91 | 86 | 92 | extracted core |
+| pump_buffer_stability (deg) | at least 60 | 90 | 86 | 89 | extracted core |
 | bias_start (us) | at most 5 | 0.00 | 0.00 | 0.00 | schematic |
 | period_jitter (ps, estimate from .noise) | at most 3, stretch | 7.9, unmet | 6.5, unmet | 8.9, unmet | schematic |
 | vco_fmax (MHz, project row) | at most 650 | 569 | 434 | 619 | schematic |
 | locked_vctrl (V, project row) | 0.65 to 1.0 | 0.765 | 0.891 | 0.712 | schematic |
 | pfd_rearm_edges (project row) | exactly 2 | 2 | 2 | 2 | extracted core and the logic |
-| pfd_rearm_delay_ns (ns, project row) | at most 1.5 | 0.40 | 0.60 | 0.31 | extracted core and the logic |
+| pfd_rearm_delay_ns (ns, project row) | at most 1.5 | 0.41 | 0.61 | 0.32 | extracted core and the logic |
+| pfd_rearm_spacing_ns (ns, project row) | 3.075 to 3.175 | 3.126 | 3.125 | 3.126 | extracted core and the logic |
 | power_on_release (V, project row) | 1.1 to 1.5 | 1.34 | 1.32 | 1.38 | schematic |
 | power_on_release_mismatch (V, project row, 20 samples) | 1.1 to 1.5 | 1.27 to 1.38 | | | schematic |
 | logic_bench (failures) | at most 0 | 0 | | | logic around the model, Icarus |
 | logic_reset (unknown outputs) | at most 0 | 0 | | | logic, Icarus |
 | logic_slack (ns) | at least 0 | 0.113 | | | logic, routed, static timing |
 | logic_route (violations) | at most 0 | 0 | | | logic, routed |
-| pump_match on the drawn pump (%) | at most 2 | 0.053 | 0.036 | 0.072 | drawn core |
-| pfd_reset_overlap (ns) | 0.4 to 1.0 | 0.60 | 0.87 | 0.48 | drawn core |
-| pfd_skew, UP rise minus DN rise (ps) | within 10 | -3.8 | -4.8 | -3.2 | drawn core |
-| pfd_skew_complement, UPB fall minus DNB fall (ps) | within 10 | -1.1 | 0.0 | -1.8 | drawn core |
+| pump_match on the drawn pump (%) | at most 2 | 0.062 | 0.040 | 0.110 | drawn core |
+| pfd_reset_overlap (ns) | 0.4 to 1.0 | 0.60 | 0.87 | 0.47 | drawn core |
+| pfd_skew, UP rise minus DN rise (ps) | within 10 | -0.04 | 1.7 | -0.6 | drawn core |
+| pfd_skew_complement, UPB fall minus DNB fall (ps) | within 10 | -0.03 | 5.8 | -1.1 | drawn core |
 
-logic_slack is timed at ss_n40C_1v60 and ff_n40C_1v95 with 5% derate, with vco_clk at 650 MHz, the limit of the vco_fmax row. Its worst path is setup at ss_n40C_1v60 from the divider's run flop to its last flop, and the block has 185 cells. The logic bench checked 15674 counter frames and 374 word loads, 125 of them within a count of the counter wrap. The drawn core is clean in DRC (the KLayout deck and Magic) and LVS in the same run. pfd takes 1036 um2 with 92 devices matched, and charge_pump 19,217 um2 with 58 devices matched once its parallel units are merged.
+logic_slack is timed at ss_n40C_1v60 and ff_n40C_1v95 with 5% derate, with vco_clk at 650 MHz, the limit of the vco_fmax row. Its worst path is setup at ss_n40C_1v60 from the divider's run flop to its last flop, and the block has 185 cells. The logic bench checked 15674 counter frames and 374 word loads, 125 of them within a count of the counter wrap. The drawn core is clean in DRC (the KLayout deck and Magic) and LVS in the same run. pfd takes 1036 um2 with 92 devices matched, and charge_pump 19,400 um2 with 58 devices matched once its parallel units are merged.
 
 The model bench prints the figures below beside its rows, in the same run. The sampled margin takes half a reference period of delay off the continuous margin. The lock times after power-up, after a loss of clk320 and from vctrl = 0 follow the rule of lock_time, but have no limit.
 
@@ -124,13 +126,14 @@ The model bench prints the figures below beside its rows, in the same run. The s
 | lock after 100 us without clk320, from its return (us) | 28.4 | 46.6 | 17.8 |
 | lock from vctrl = 0 with en high (us) | 28.4 | 46.4 | 17.8 |
 
-Some figures fall outside the tables above. They come from `make record` in the same clone. With mismatch at ss_cold the trimmed offset spreads from -37.9 to 62.3 ps over 20 samples, 8 of them outside 20 ps, and at ff_hot from -2.0 to 11.9 ps. loop_word's step reads 0.092 degrees at ss_cold and 0.055 at ff_hot. The DN switch pair leaves triode at -40 C and 1.62 V, and its threshold mismatch then moves the offset in a way that the trim at 27 C cannot see (Design notes, Drawn core). The period jitter estimate misses its 3 ps stretch target at every corner.
+Some figures fall outside the tables above. They come from `make record` in the same clone (doc/corners.md). {RECORD} The trimmed offset at ff_hot misses 20 ps on one sample by 0.3 ps (signoff/pending), and the period jitter estimate misses its 3 ps stretch target at every corner.
 
 These runs do not cover:
 
 - wire resistance in the drawn cells, since extraction is capacitance only, or any drawn wire between the cells and the rest of the macro, whose top level is not drawn;
 - the mismatch of each unit of the pump's mirrors in the macro's benches, since each merged group of units takes one draw with the spread of their mean;
-- mismatch anywhere but the trim (at tt in CI, at ss_cold and ff_hot once) and the power-on release at tt, and the word step on transistors anywhere but the three sign-off corners;
+- mismatch anywhere but the trim (20 samples at each sign-off corner) and the power-on release at tt, and the word step on transistors anywhere but the three sign-off corners;
+- the trim through the macro's own pins, since the trim bench drives the core with coincident edges that the logic has no mode to make;
 - mismatch, noise, charge injection and any trim code but 8 in the loop model, whose tables hold nominal devices;
 - the model against the transistors beyond the six-cycle start and, outside CI, loop_word's step at tt;
 - noise in the time domain, since ngspice's devices are silent in transient;
@@ -141,7 +144,7 @@ These runs do not cover:
 
 ## Plots
 
-The plots below were made by scripts/datasheet_plots.py in `make record` on commit 21f1deb, from the build folder of the same `signoff run` that gives the tables above. Each PNG names that folder in its metadata.
+The plots below were made by scripts/datasheet_plots.py in `make record` on commit 48832f5, from the build folder of the same `signoff run` that gives the tables above. Each PNG names that folder in its metadata.
 
 ### VCO tuning
 
@@ -160,6 +163,12 @@ UP and DN current against the pump output, with the V-to-I input held at the loc
 Static phase offset at each code that the trim bench simulated. The filled points are at the trim conditions (1.8 V and 27 C) with each corner's devices, and the open squares at the corner's own supply and temperature with the code held. Stars mark the chosen code at the conditions that the spo_trimmed row judges.
 
 ![Static phase offset against trim code](trim_offset.png)
+
+### Trimmed offset over mismatch
+
+The trimmed offset of each of the 20 mismatch samples, each trimmed at 27 C and 1.8 V and measured at the corner with its code held. The legend gives each corner's span.
+
+![Trimmed offset of each mismatch sample at each corner](trim_mismatch.png)
 
 ### Word error
 

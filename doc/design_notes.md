@@ -221,6 +221,8 @@ The whole-loop numerics are unchanged but for the solver, and the merged netlist
 
 The trim bench prints the offset at codes 0 and 15 beside the untrimmed offset (reach_code0_ps and reach_code15_ps). Over the 20 mismatch samples at tt the untrimmed offset spreads from -33.0 to 42.4 ps with a mean of 8.7 ps and a sigma of 21.2 ps, and code 0 moves a die's offset by -47.1 to -52.8 ps (mean -49.6 ps) and code 15 by +39.1 to +44.1 ps (mean +42.2 ps) (`signoff sim signoff/phaseloop.toml trim --corner tt`, commit 10a2d27). A die then trims into 20 ps when its untrimmed offset lies within -62.2 to 69.6 ps, which is 3.34 sigma above the mean and 2.87 sigma below it. That covers 99.75% of dies, so about 2.5 in 1000 per channel, and 7 in 1000 for three channels, are out of reach. The devices that set the spread are not yet found (signoff/pending, untrimmed_spread).
 
+With the DN pair at 1/2 and the search that runs both end codes first, the 20 samples at tt spread from -50.1 to 54.7 ps untrimmed (sigma 21.4 ps) against a reach of -46.5 to +48.4 ps, and 2 of them (samples 7 and 16) are reported out of reach at 27 C, where their end codes leave 7.6 and -8.2 ps (`make check` in a clean clone, commit 48832f5). The same two samples are out of reach at ss_cold and ff_hot. On three samples the UP steering pair sets about half of the spread and the pfd about a quarter (section Mismatch attribution of the trimmed offset).
+
 ## Loop model and its tables
 
 - The first solve of R, C1 and C2 iterated C2 out of the admittance at 10 MHz, which assumed omega R C1 much larger than C2's share. With C2 a decade high, the first planted fault, it did not settle in 100 passes and the model bench exited with an error, which signoff would count as no catch. The solve is now in closed form: the ratio of the R C1 branch's conductance at 200 kHz and 10 MHz gives R C1, then R, C1 and C2 follow, exact for any C2. The admittance at 1 kHz checks the result. With C2 a decade high the bench then read phase_margin_deg 28.18 at tt (`signoff sim signoff/phaseloop.toml model --corner tt` on a patched copy).
@@ -323,7 +325,18 @@ We then judged the pair on 20 mismatch samples at ss_cold (`signoff sim signoff/
 
 The body-tied pairs moved the PFD's balance (their gates load dn and dnb several times more), so their nominal offset left the 10 ps target and one ran out of trim range; they were dropped before the split was balanced again. A longer switch cuts the pair's threshold spread as the square root of its area while ydn gains only the gate's own capacitance, so 1/2 does best, and it leaves the nominal offset where it was. The DN pair and its gate loads are now 1/2 in the schematic and the drawing.
 
-The one sample still outside 20 ps in that run, sample 1 (28.7 ps), does not come from the switches. With the mismatch of all four switches switched off it still reads 24.4 ps, and its trim code is 2 to 4. A charge offset that a current trim cancels at 27 C drifts with the reset overlap, which is 1.45 times longer at ss_cold, and that die's untrimmed offset is about +40 ps at 27 C, so about 18 ps of drift is left that no change of the pair removes. The devices that make that die's charge offset are shared out among the dummy-branch buffer, the pfd and the mirrors (section Mismatch attribution of the trimmed offset).
+The one sample still outside 20 ps in that run, sample 1 (28.7 ps), does not come from the switches. On the circuits before the change, with the mismatch of all four switches switched off, it still reads 24.4 ps, and its trim code is 2 to 4. A charge offset that a current trim cancels at 27 C drifts with the reset overlap, which is 1.45 times longer at ss_cold, and that die's untrimmed offset is about +40 ps at 27 C, so about 18 ps of drift is left that no change of the pair removes. Part of that die's drift comes from the mismatch of the trim bench's own edge buffers, which exist only in the bench (section Mismatch attribution of the trimmed offset).
+
+
+Drawn and extracted, with the trim bench's operating-point repairs (section Trim bench operating point and search), the DN pair at 1/2 gives the figures below (`make check` in a clean clone of commit 48832f5). The drawing changed in the four devices' gate lengths alone, and signoff/core.toml stays met with pump_match at 0.040 to 0.110% and pfd_skew within 1.7 ps. The scratch runs above read sample 1 at 28.7 ps where the drawn pump reads 17.5 ps, since they kept the extraction of the short pair with its sizes edited and ran the bench before its repairs.
+
+| Row, 20 samples | Before (1/0.15, commit 21f1deb) | After (1/2) | Span after |
+|---|---|---|---|
+| spo_trimmed_mismatch, tt | -3.3 to 2.6 ps | -8.2 to 7.6 ps | 15.9 ps |
+| spo_trimmed_mismatch_cold, ss_cold | -37.9 to 62.3 ps, 8 outside | -9.5 to 18.7 ps | 28.1 ps |
+| spo_trimmed_mismatch_hot, ff_hot | -2.0 to 11.9 ps | 3.2 to 20.3 ps, 1 outside | 17.1 ps |
+
+At tt the wider range comes from samples 7 and 16, which the search now reports out of reach at code 0 and 15 instead of trimming on a bracket that did not hold. At ff_hot the longer pair moved the nominal trimmed offset from 3.8 to 9.4 ps, and sample 15 lands 0.3 ps outside 20 ps, so spo_trimmed_mismatch_hot stays in signoff/pending. The DN pair at 1/1 drawn and extracted was run at ff_hot as well (`signoff sim signoff/phaseloop.toml trim --corner ff_hot --samples 20` on a copy of 1d4e4ca with the four gate lengths at 1 um). Its nominal trimmed offset read 11.5 ps and its first 11 samples -2.4 to 18.0 ps against 3.2 to 17.6 ps for the same samples at 1/2. The run was stopped there for time, so it does not show a better pair for ff_hot.
 
 ## Mismatch attribution of the trimmed offset
 
