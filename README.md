@@ -144,7 +144,7 @@ The drawn core alone (signoff/core.toml, signoff's own extraction with every uni
 | pfd_skew_complement, UPB fall minus DNB fall (ps) | within 10 | -0.03 | 5.8 | -1.1 |
 | DRC (KLayout deck and Magic), LVS | clean | pfd 1036 um2, 92 devices matched | charge_pump 19,400 um2, 58 devices matched once parallel units merge | |
 
-The DN steering pair and its two gate loads are 1/2 instead of 1/0.15 (doc/design_notes.md, Trimmed offset at the ends of the range). At -40 C and 1.62 V the pair saturates, and its threshold mismatch then moves ydn at every steer, which the trim at 27 C never sees. The longer pair has 3.7 times less threshold spread, and the trimmed offset over the 20 samples at ss_cold went from -37.9 to 62.3 ps to -9.5 to 18.7 ps. The trim bench also prints each pump's charge window. At ss_cold they are 866.9 ps for UP and 870.5 ps for DN, against 701.3 and 702.6 ps at the trim conditions. doc/corners.md, written by `make record` after the CI run above in the same clone, holds the crossings and the runs too long for CI, all of commit 48832f5. {RECORD}
+The DN steering pair and its two gate loads are 1/2 instead of 1/0.15 (doc/design_notes.md, Trimmed offset at the ends of the range). At -40 C and 1.62 V the pair saturates, and its threshold mismatch then moves ydn at every steer, which the trim at 27 C never sees. The longer pair has 3.7 times less threshold spread, and the trimmed offset over the 20 samples at ss_cold went from -37.9 to 62.3 ps to -9.5 to 18.7 ps. The trim bench also prints each pump's charge window. At ss_cold they are 866.9 ps for UP and 870.5 ps for DN, against 701.3 and 702.6 ps at the trim conditions. doc/corners.md, written by `make record` after the CI run above in the same clone, holds the crossings and the runs too long for CI, all of commit 48832f5. loop_word's step reads 0.13 degrees at ss_cold and 0.037 at ff_hot, and the start 1 mV off the tuned vctrl gives 0.64 and 0.14 ns after six cycles. The model's step error on loop_word's 184 ns step at tt is 0.014 degree against 0.013 on transistors in the same run. Every crossing meets its rows but period_jitter, the stretch row, except bias_startup and vco_noise at ss_1v62_m40, which ran past their minutes in the record because it ran beside CI at the lowest priority. Run alone afterwards on the same commit (`signoff sim scripts/crossings.toml bias_startup --corner ss_1v62_m40`, and vco_noise likewise), bias_startup met its rows there (release at 1.32 V, 1.26 to 1.37 V over 20 samples) and period_jitter read 6.5 ps.
 
 These runs do not cover:
 - wire resistance in the drawn cells (extraction is capacitance only), or any drawn wire between the cells and the rest of the macro;

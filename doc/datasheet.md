@@ -126,7 +126,7 @@ The model bench prints the figures below beside its rows, in the same run. The s
 | lock after 100 us without clk320, from its return (us) | 28.4 | 46.6 | 17.8 |
 | lock from vctrl = 0 with en high (us) | 28.4 | 46.4 | 17.8 |
 
-Some figures fall outside the tables above. They come from `make record` in the same clone (doc/corners.md). {RECORD} The trimmed offset at ff_hot misses 20 ps on one sample by 0.3 ps (signoff/pending), and the period jitter estimate misses its 3 ps stretch target at every corner.
+Some figures fall outside the tables above. They come from `make record` in the same clone (doc/corners.md). loop_word's step reads 0.13 degrees at ss_cold and 0.037 at ff_hot, and the start 1 mV off the tuned vctrl gives 0.64 and 0.14 ns after six cycles. The model's step error on loop_word's 184 ns step at tt is 0.014 degree against 0.013 on transistors in the same run. Every crossing meets its rows but period_jitter, the stretch row, except bias_startup and vco_noise at ss_1v62_m40, which ran past their minutes in the record because it ran beside CI at the lowest priority. Run alone afterwards on the same commit (`signoff sim scripts/crossings.toml bias_startup --corner ss_1v62_m40`, and vco_noise likewise), bias_startup met its rows there (release at 1.32 V, 1.26 to 1.37 V over 20 samples) and period_jitter read 6.5 ps. The trimmed offset at ff_hot misses 20 ps on one sample by 0.3 ps (signoff/pending), and the period jitter estimate misses its 3 ps stretch target at every corner.
 
 These runs do not cover:
 

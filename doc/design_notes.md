@@ -265,6 +265,8 @@ The whole-loop figures of those two runs differ a little, though their circuits,
 
 - The first `make corners` on commit 42604ba ran its signoff run (SIGNOFF PASS for both configurations), then started every crossing and recorded run at once, among them the two trims over 20 samples, each with signoff's default of one simulator a core, and loop_word twice. About 25 simulators shared the 8 cores, so both trims and the pfd_rearm crossing at ff_1v62_85 ran past their time-outs and gave no figures. make corners is now `make check` followed by `make record`, whose runs each wait until the cores they use are free (no more simulators than the host has cores), and the record comes from the signoff run of make check in the same tree.
 
+- `make record` of commit 48832f5 ran in the clean clone of its CI run, started a minute after `.ci/run` at the lowest scheduling priority so that both would finish in the time there was. CI kept its pace (39.7 minutes), but the record's first crossings, bias_startup and vco_noise at ss_1v62_m40, got almost no CPU and ran past their minutes, so doc/corners.md lists them as not measured. Rerun alone on the same commit they met their rows (release at 1.32 V, 1.26 to 1.37 V over 20 samples, bias_start 0 us) and period_jitter read 6.52 ps. The record should run after CI, not beside it.
+
 ## Bench repairs and time budgets
 
 pfd_rearm exists for word 13 to 0, where two ref edges come one count (3.125 ns) apart and the PFD must re-arm between them. Its rows pfd_rearm_edges and pfd_rearm_delay_ns count the ref edges in frames 1 and 2 and time UP from the second, and both hold for any two edges. Without the word 0 load the word stays 13, ref rises at count 63 of each frame, 200 ns apart, and UP still follows the second edge (Design review, case F6). The spacing that the deck already printed is now judged as a row of its own, pfd_rearm_spacing_ns, 3.125 ns within 0.05 ns. We ran a copy of the deck with the word 0 strobe (272 to 290 ns) taken out of vload, through `signoff sim` of a copy of signoff/phaseloop.toml whose pfd_rearm deck is that copy, beside the bench itself (`signoff sim signoff/phaseloop.toml pfd_rearm --corner tt`), both on commit 401822c.
