@@ -1,6 +1,5 @@
 """Makes the datasheet's plots from the bench output of one signoff run."""
 
-import csv
 import re
 import subprocess
 import sys
@@ -15,6 +14,9 @@ import numpy as np
 # the package from this checkout, without PYTHONPATH
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bohphaseloop import settling, tables
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import trim_span  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -119,6 +121,17 @@ def trim_points(path):
     return sorted(at_trim.items()), sorted(at_corner.items())
 
 
+def offset_axes(axes, xlabel, title, ticks, ylabel="static phase offset (ps)"):
+    """Limit band, labels and legend of an offset plot."""
+    axes.axhspan(-SPO_LIMIT_PS, SPO_LIMIT_PS, color="grey", alpha=0.12, label="within 20 ps")
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.set_xticks(ticks)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize="small")
+
+
 def trim_plot(run, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in corners(run, "trim", "command.log"):
@@ -135,13 +148,7 @@ def trim_plot(run, out):
         trimmed = dict(at_corner or at_trim).get(chosen)
         if trimmed is not None:
             axes.plot(chosen, trimmed, "*", ms=12, color=COLOURS[corner])
-    axes.axhspan(-SPO_LIMIT_PS, SPO_LIMIT_PS, color="grey", alpha=0.12, label="within 20 ps")
-    axes.set_xlabel("DN trim code")
-    axes.set_ylabel("static phase offset (ps)")
-    axes.set_title("Codes simulated by the trim search, stars at the chosen code")
-    axes.set_xticks(range(0, 16))
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize="small")
+    offset_axes(axes, "DN trim code", "Codes simulated by the trim search, stars at the chosen code", range(0, 16))
     save(figure, out, "trim_offset.png", run, "static phase offset against trim code")
 
 
@@ -150,29 +157,19 @@ MISMATCH_ROWS = {"spo_trimmed_mismatch": "tt", "spo_trimmed_mismatch_cold": "ss_
 
 
 def mismatch_plot(run, out):
-    samples = {corner: [] for corner in CORNERS}
-    with open(run / "spec" / "values.csv", newline="") as table:
-        for record in csv.DictReader(table):
-            corner = MISMATCH_ROWS.get(record["row"])
-            where = record["where"].split(" sample ")
-            if corner and len(where) == 2:
-                samples[corner].append((int(where[1]), float(record["value"])))
-    missing = [corner for corner, found in samples.items() if not found]
-    if missing:
-        sys.exit(f"{run}: no trimmed offset samples at {', '.join(missing)}")
+    try:
+        found = trim_span.samples(run / "spec" / "values.csv")
+    except (OSError, ValueError) as problem:
+        sys.exit(str(problem))
+    samples = {MISMATCH_ROWS[row]: pairs for row, pairs in found.items()}
     figure, axes = plt.subplots(figsize=SIZE)
     for shift, corner in zip((-0.2, 0.0, 0.2), CORNERS):
-        numbers, offsets = zip(*sorted(samples[corner]))
+        numbers, offsets = zip(*samples[corner])
         span = max(offsets) - min(offsets)
         axes.plot(np.array(numbers) + shift, offsets, "o", color=COLOURS[corner],
                   label=f"{corner}, span {span:.1f} ps")
-    axes.axhspan(-SPO_LIMIT_PS, SPO_LIMIT_PS, color="grey", alpha=0.12, label="within 20 ps")
-    axes.set_xlabel("mismatch sample")
-    axes.set_ylabel("trimmed static phase offset (ps)")
-    axes.set_title("Each sample trimmed at 27 C and 1.8 V, offset at the corner")
-    axes.set_xticks(range(1, 21))
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize="small")
+    offset_axes(axes, "mismatch sample", "Each sample trimmed at 27 C and 1.8 V, offset at the corner", range(1, 21),
+                "trimmed static phase offset (ps)")
     save(figure, out, "trim_mismatch.png", run, "trimmed offset of each mismatch sample at each corner")
 
 

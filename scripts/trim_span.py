@@ -8,17 +8,27 @@ from pathlib import Path
 ROWS = ("spo_trimmed_mismatch", "spo_trimmed_mismatch_cold", "spo_trimmed_mismatch_hot")
 
 
-def spans(path):
-    """Largest minus smallest trimmed offset over the samples of each row, with the count."""
-    values = defaultdict(list)
+def samples(path):
+    """(sample number, trimmed offset) pairs of each trim mismatch row in a signoff values.csv."""
+    found = defaultdict(list)
     with open(path, newline="") as table:
         for record in csv.DictReader(table):
-            if record.get("row") in ROWS and " sample " in record.get("where", ""):
-                values[record["row"]].append(float(record["value"]))
-    missing = [row for row in ROWS if not values[row]]
+            where = record.get("where", "").split(" sample ")
+            if record.get("row") in ROWS and len(where) == 2:
+                found[record["row"]].append((int(where[1]), float(record["value"])))
+    missing = [row for row in ROWS if not found[row]]
     if missing:
         raise ValueError(f"{path}: no samples of {', '.join(missing)}")
-    return {row: (max(found) - min(found), min(found), max(found), len(found)) for row, found in values.items()}
+    return {row: sorted(pairs) for row, pairs in found.items()}
+
+
+def spans(path):
+    """Largest minus smallest trimmed offset over the samples of each row, with the count."""
+    result = {}
+    for row, pairs in samples(path).items():
+        values = [value for _, value in pairs]
+        result[row] = (max(values) - min(values), min(values), max(values), len(values))
+    return result
 
 
 def main():
