@@ -36,7 +36,9 @@ def charge_per_cycle(time, current, start, period, cycles):
 
 
 def offset_ps(charge, icp):
-    """Static phase offset in ps from the net charge per cycle into the filter.
+    """Offset in ps: the net charge per cycle into the filter over the pump current.
+
+    Its size reads above that of the edge offset at which the charge is zero.
 
     Extra charge into the filter must be cancelled by a longer DN pulse, so the
     feedback edge leads. The offset is positive when fb must lag ref.

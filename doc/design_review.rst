@@ -484,3 +484,10 @@ and their rows say so.
        work of its own after the array.
      - None. Planned: the trim through the macro's own pins, on the whole
        loop in transistors.
+   * - F11
+     - minor
+     - The datasheet gave its quoted run as SIGNOFF PASS for both
+       configurations, and the README and datasheet did not say that the
+       trim's offsets are charge per cycle over reference current.
+     - Documents corrected.
+     - None.

@@ -81,7 +81,7 @@ The bench prints setup and hold slack at both corners, their worst (worst_slack_
 
 ## Trim
 
-A die is trimmed once in production, at 27 C and 1.8 V, and the code is then held at every supply and temperature. The trim bench (benches/trim.py) drives the core with coincident ref and fb edges, holds vctrl at its locked value, and reads the net charge that the pump puts into the filter over one reference cycle. The search (bohphaseloop/trim.py) runs codes 0 and 15 first. When their charges have the same sign, the zero lies beyond the trim's reach, and the die is reported out of reach at the nearer end code with the charge left there (out_of_reach, residual_charge_fc). Otherwise the zero is interpolated between the ends, the two codes around it are run, and the search steps until two neighbouring codes bracket the sign change, keeping the one with less charge. A charge that does not fall as the code rises stops the bench. The bench then measures the offset at the corner with the code held.
+A die is trimmed once in production, at 27 C and 1.8 V, and the code is then held at every supply and temperature. The trim bench (benches/trim.py) drives the core with coincident ref and fb edges, holds vctrl at its locked value, and reads the net charge that the pump puts into the filter over one reference cycle. The search (bohphaseloop/trim.py) runs codes 0 and 15 first. When their charges have the same sign, the zero lies beyond the trim's reach, and the die is reported out of reach at the nearer end code with the charge left there (out_of_reach, residual_charge_fc). Otherwise the zero is interpolated between the ends, the two codes around it are run, and the search steps until two neighbouring codes bracket the sign change, keeping the one with less charge. A charge that does not fall as the code rises stops the bench. The bench then measures the offset at the corner with the code held. Offsets are the net charge per cycle at coincident edges over the pump's reference current, whose size reads above that of the edge offset at which the charge is zero. Every offset that the bench prints is read this way, the reach at codes 0 and 15 among them.
 
 Every transient starts from an operating point with vctrl set by an .ic, and the bias cell's ready output is held high through it. A sample whose ngspice log shows a transient operating point (which drops every .ic), or whose vctrl at the first time point lies more than 1 mV from its locked value, fails the bench, so its offsets are never counted. `make check` prints the span of the trimmed offset (largest minus smallest) over the 20 samples of each mismatch row with scripts/trim_span.py, since two channels of an array may come from any two dies.
 
@@ -119,7 +119,7 @@ Every figure below comes from `signoff run` of signoff/phaseloop.toml and signof
 | power_on_release (V, project row) | 1.1 to 1.5 | 1.34 | 1.32 | 1.38 |
 | power_on_release_mismatch (V, project row, 20 samples) | 1.1 to 1.5 | 1.27 to 1.38 | | |
 
-logic_slack is the worst of setup and hold at both corners, setup at ss_n40C_1v60 from the divider's run flop to its last flop, on 185 cells. The spans of the trimmed offset over the 20 samples (scripts/trim_span.py) are 15.9 ps at tt, 28.1 ps at ss_cold and 17.1 ps at ff_hot. Samples 7 and 16 are out of the trim's reach at 27 C at every corner (out_of_reach), and their end codes leave them within 8.7 ps there. The trim's reach at tt runs from -46.5 ps (code 0) to +48.4 ps (code 15) against the untrimmed 5.2 ps, while the untrimmed offset over the 20 samples at tt spreads from -50.1 to 54.7 ps with a sigma of 21.4 ps (signoff/pending, untrimmed_spread).
+logic_slack is the worst of setup and hold at both corners, setup at ss_n40C_1v60 from the divider's run flop to its last flop, on 185 cells. The spans of the trimmed offset over the 20 samples (scripts/trim_span.py) are 15.9 ps at tt, 28.1 ps at ss_cold and 17.1 ps at ff_hot. Samples 7 and 16 are out of the trim's reach at 27 C at every corner (out_of_reach), and their end codes leave them within 8.7 ps there. The trim's reach at tt, read as every offset of the trim bench (section Trim), runs from -46.5 ps (code 0) to +48.4 ps (code 15) against the untrimmed 5.2 ps, while the untrimmed offset over the 20 samples at tt spreads from -50.1 to 54.7 ps with a sigma of 21.4 ps (signoff/pending, untrimmed_spread).
 
 The model bench also prints the figures below in the same run. The sampled margin takes half a reference period of delay off the continuous one, and the slowest pole is taken over the loop gain at 0.8, 1.0 and 1.2 of nominal with the corner's own R and C. The lock times other than lock_time are printed only, and lock_power_up_us counts from vdda at 90%.
 

@@ -63,11 +63,11 @@ The pump's static phase offset is trimmed once in production, at 27 C and 1.8 V,
 
 The code is then applied to trim3 to trim0 and must be held there for as long as the macro runs. The macro has no register of its own for it. The offset at the corners is the one that the code found at 27 C and 1.8 V leaves there.
 
-In the same run the trim reaches from -46.5 ps (code 0) to +48.4 ps (code 15) at tt, against the untrimmed 5.2 ps. Over the 20 mismatch samples at tt the untrimmed offset spreads from -50.1 to 54.7 ps with a sigma of 21.4 ps, and 2 of the 20 dies lie beyond the reach at 27 C (Design notes, Trim reach).
+Offsets are the net charge per cycle at coincident edges over the pump's reference current, whose size reads above that of the edge offset at which the charge is zero. In the same run the trim reaches from -46.5 ps (code 0) to +48.4 ps (code 15) at tt, against the untrimmed 5.2 ps. Over the 20 mismatch samples at tt the untrimmed offset spreads from -50.1 to 54.7 ps with a sigma of 21.4 ps, and 2 of the 20 dies lie beyond the reach at 27 C (Design notes, Trim reach).
 
 ## Results
 
-Every figure in the tables below comes from `signoff run` of signoff/phaseloop.toml and signoff/core.toml in `make check`, run by `.ci/run` in a clean clone of commit 48832f5, which ended SIGNOFF PASS for both, unless the text says otherwise. doc/corners.md holds that run's own tables, with the crossings and recorded runs that `make record` then ran in the same clone. Each corner column holds the figure at that corner, and a blank cell means that the row is judged at tt only, or once.
+Every figure in the tables below comes from `signoff run` of signoff/phaseloop.toml and signoff/core.toml in `make check`, run by `.ci/run` in a clean clone of commit 48832f5, which ended SIGNOFF OPEN for signoff/phaseloop.toml, with spo_trimmed_mismatch_hot unmet (signoff/pending), and SIGNOFF PASS for signoff/core.toml, unless the text says otherwise. doc/corners.md holds that run's own tables, with the crossings and recorded runs that `make record` then ran in the same clone. Each corner column holds the figure at that corner, and a blank cell means that the row is judged at tt only, or once.
 
 The source column says what was simulated:
 
