@@ -119,7 +119,7 @@ Every figure below comes from `signoff run` of signoff/phaseloop.toml and signof
 | power_on_release (V, project row) | 1.1 to 1.5 | 1.34 | 1.32 | 1.38 |
 | power_on_release_mismatch (V, project row, 20 samples) | 1.1 to 1.5 | 1.27 to 1.38 | | |
 
-logic_slack is the worst of setup and hold at both corners, setup at ss_n40C_1v60 from the divider's run flop to its last flop, on 185 cells. The spans of the trimmed offset over the 20 samples (scripts/trim_span.py) are 15.9 ps at tt, 28.1 ps at ss_cold and 17.1 ps at ff_hot. Samples 7 and 16 are out of the trim's reach at 27 C at every corner (out_of_reach), and their end codes leave them within 8.7 ps there. The trim's reach at tt, read as every offset of the trim bench (section Trim), runs from -46.5 ps (code 0) to +48.4 ps (code 15) against the untrimmed 5.2 ps, while the untrimmed offset over the 20 samples at tt spreads from -50.1 to 54.7 ps with a sigma of 21.4 ps (signoff/pending, untrimmed_spread).
+logic_slack is the worst of setup and hold at both corners, setup at ss_n40C_1v60 from the divider's run flop to its last flop, on 185 cells. The spans of the trimmed offset over the 20 samples (scripts/trim_span.py) are 15.9 ps at tt, 28.1 ps at ss_cold and 17.1 ps at ff_hot. Samples 7 and 16 are out of the trim's reach at 27 C at every corner (out_of_reach), and their end codes leave them within 8.7 ps there. The trim's reach at tt runs from -46.5 ps (code 0) to +48.4 ps (code 15) against the untrimmed 5.2 ps, while the untrimmed offset over the 20 samples at tt spreads from -50.1 to 54.7 ps with a sigma of 21.4 ps (signoff/pending, untrimmed_spread).
 
 The model bench also prints the figures below in the same run. The sampled margin takes half a reference period of delay off the continuous one, and the slowest pole is taken over the loop gain at 0.8, 1.0 and 1.2 of nominal with the corner's own R and C. The lock times other than lock_time are printed only, and lock_power_up_us counts from vdda at 90%.
 
